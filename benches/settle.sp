@@ -1,0 +1,48 @@
+ronresidue residue settling, full-scale steps of alternating sign with phi2 stretched
+.include circuits/ota.spice
+.include circuits/cmfb.spice
+.include circuits/mdac.spice
+.include circuits/subadc.spice
+.include circuits/stage.spice
+
+* 120 ns period keeps phi1 as at 25 MS/s and stretches phi2 to 98.5 ns for the final value
+.param period=120n
+.param t0=10n
+
+.include benches/stage_env.inc
+
+* INPUT
+* +0.8, -0.8, +0.8, -0.8 V, then +0.1 V (d = 0), changing in phi2 of the cycle before
+vinp vinps 0 pwl(0 1.3 {period+25n-t0} 1.3 {period+25.1n-t0} 0.5 {2*period+25n-t0} 0.5
++ {2*period+25.1n-t0} 1.3 {3*period+25n-t0} 1.3 {3*period+25.1n-t0} 0.5 {4*period+25n-t0} 0.5
++ {4*period+25.1n-t0} 0.95)
+vinm vinms 0 pwl(0 0.5 {period+25n-t0} 0.5 {period+25.1n-t0} 1.3 {2*period+25n-t0} 1.3
++ {2*period+25.1n-t0} 0.5 {3*period+25n-t0} 0.5 {3*period+25.1n-t0} 1.3 {4*period+25n-t0} 1.3
++ {4*period+25.1n-t0} 0.85)
+
+* TRIM AT ZERO
+vcal cal 0 0
+vhold hold 0 0
+vround round 0 {vdd}
+vt0 trim0 0 0
+vt1 trim1 0 0
+vt2 trim2 0 0
+vt3 trim3 0 0
+vt4 trim4 0 {vdd}
+
+.save v(voutp) v(voutm) v(phi2) v(xdut.topp) v(xdut.topm) v(xdut.vcmi)
+
+.control
+set num_threads=1
+op
+let vbcm_op = v(xdut.vbcm)
+alterparam cmfb_start = $&vbcm_op
+reset
+tran 20p 590n 0 50p
+let vod = v(voutp)-v(voutm)
+let vocm = (v(voutp)+v(voutm))/2
+let vicm = (v(xdut.topp)+v(xdut.topm))/2
+let vcmi = v(xdut.vcmi)
+wrdata settle.dat vod v(phi2) vocm vicm vcmi
+.endc
+.end
