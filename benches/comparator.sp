@@ -8,12 +8,12 @@ vclock clocksource 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
 rclock clocksource clk 100
 
 * THRESHOLDS
-* Each threshold is driven through 7 kohm, which is the source resistance of a ladder tap, so the
-* kickback onto it is realistic.
+* Thresholds and inputs see the same 100 ohm, so their kickback cancels. The ladder taps with their
+* decoupling are covered by the subadc bench.
 vrefhigh refhighsource 0 1.0
 vreflow reflowsource 0 0.8
-rrefhigh refhighsource refhigh 7k
-rreflow reflowsource reflow 7k
+rrefhigh refhighsource refhigh 100
+rreflow reflowsource reflow 100
 
 * INPUTS
 * One step per cycle, changed while clk is low: -50 mV to set a known state, then +10, -10, +10 mV
@@ -55,7 +55,17 @@ meas tran rise_high trig v(clk) val=$&half rise=1 td=11n targ v(qhigh) val=$&hal
 meas tran fall_high trig v(clk) val=$&half rise=1 td=21n targ v(qhigh) val=$&half fall=1 td=21n
 meas tran rise_low trig v(clk) val=$&half rise=1 td=11n targ v(qlow) val=$&half rise=1 td=11n
 meas tran fall_low trig v(clk) val=$&half rise=1 td=21n targ v(qlow) val=$&half fall=1 td=21n
-let t_decide = 1e9*vecmax(vecmax(rise_high, fall_high), vecmax(rise_low, fall_low))
+let t_decide = rise_high
+if fall_high > t_decide
+  let t_decide = fall_high
+end
+if rise_low > t_decide
+  let t_decide = rise_low
+end
+if fall_low > t_decide
+  let t_decide = fall_low
+end
+let t_decide = 1e9*t_decide
 
 * DECISIONS AT THE END OF EACH EVALUATION
 meas tran high1 find v(qhigh) at=6.5n

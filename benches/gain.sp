@@ -34,15 +34,11 @@ vt2 trim2 0 0
 vt3 trim3 0 0
 vt4 trim4 0 {vdd}
 
-.save v(voutp) v(voutm) v(phi2) v(vinp) v(vinm) v(vrefp) v(vrefn) v(dhi) v(dlo) v(xdut.topp) v(xdut.topm) v(xdut.vcmi)
+.save v(xdut.vbcm) v(voutp) v(voutm) v(phi2) v(vinp) v(vinm) v(vrefp) v(vrefn) v(dhi) v(dlo) v(xdut.topp) v(xdut.topm) v(xdut.vcmi)
 
 .control
 set num_threads=1
-op
-let vbcm_op = v(xdut.vbcm)
-alterparam cmfb_start = $&vbcm_op
-reset
-tran 20p 352n 0 50p
+tran 20p 352n 0 100p
 let vod = v(voutp)-v(voutm)
 let vid = v(vinp)-v(vinm)
 let vref = v(vrefp)-v(vrefn)

@@ -12,13 +12,13 @@ ronresidue residue settling, full-scale steps of alternating sign with phi2 stre
 .include benches/stage_env.inc
 
 * INPUT
-* +0.8, -0.8, +0.8, -0.8 V, then +0.1 V (d = 0), changing in phi2 of the cycle before
-vinp vinps 0 pwl(0 1.3 {period+25n-t0} 1.3 {period+25.1n-t0} 0.5 {2*period+25n-t0} 0.5
-+ {2*period+25.1n-t0} 1.3 {3*period+25n-t0} 1.3 {3*period+25.1n-t0} 0.5 {4*period+25n-t0} 0.5
-+ {4*period+25.1n-t0} 0.95)
-vinm vinms 0 pwl(0 0.5 {period+25n-t0} 0.5 {period+25.1n-t0} 1.3 {2*period+25n-t0} 1.3
-+ {2*period+25.1n-t0} 0.5 {3*period+25n-t0} 0.5 {3*period+25.1n-t0} 1.3 {4*period+25n-t0} 1.3
-+ {4*period+25.1n-t0} 0.85)
+* +0.8, -0.8, +0.8, -0.8 V, then +0.1 V (d = 0); each level is applied in phi2 of the cycle before
+vinp vinps 0 pwl(0 1.3 {15n} 1.3 {15.1n} 0.5 {period+15n} 0.5
++ {period+15.1n} 1.3 {2*period+15n} 1.3 {2*period+15.1n} 0.5 {3*period+15n} 0.5
++ {3*period+15.1n} 0.95)
+vinm vinms 0 pwl(0 0.5 {15n} 0.5 {15.1n} 1.3 {period+15n} 1.3
++ {period+15.1n} 0.5 {2*period+15n} 0.5 {2*period+15.1n} 1.3 {3*period+15n} 1.3
++ {3*period+15.1n} 0.85)
 
 * TRIM AT ZERO
 vcal cal 0 0
@@ -30,15 +30,11 @@ vt2 trim2 0 0
 vt3 trim3 0 0
 vt4 trim4 0 {vdd}
 
-.save v(voutp) v(voutm) v(phi2) v(xdut.topp) v(xdut.topm) v(xdut.vcmi)
+.save v(xdut.vbcm) v(voutp) v(voutm) v(phi2) v(xdut.topp) v(xdut.topm) v(xdut.vcmi)
 
 .control
 set num_threads=1
-op
-let vbcm_op = v(xdut.vbcm)
-alterparam cmfb_start = $&vbcm_op
-reset
-tran 20p 590n 0 50p
+tran 20p 590n 0 100p
 let vod = v(voutp)-v(voutm)
 let vocm = (v(voutp)+v(voutm))/2
 let vicm = (v(xdut.topp)+v(xdut.topm))/2

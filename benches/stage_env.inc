@@ -35,19 +35,22 @@ rinp vinps vinp 50
 rinm vinms vinm 50
 
 * NEXT STAGE
+* its own supply, so the stage's power is read from vdd alone
+vddl vddl 0 {vdd}
 * sampling in this stage's phi2, top plates open at phi2e
 vcmil vcmils 0 0.83
 rcmil vcmils vcmil 100
 vzero zero 0 0
-xload vdd 0 voutp voutm vrefp vrefn vcm vcmil ltopp ltopm loutp loutm phi2 phi2b phi2e phi2eb
+xload vddl 0 voutp voutm vrefp vrefn vcm vcmil ltopp ltopm loutp loutm phi2 phi2b phi2e phi2eb
 + phi1 phi1b ldhi ldlo zero zero mdac
 rltp ltopp vcmil 1g
 rltm ltopm vcmil 1g
 rlop loutp vcm 200
 rlom loutm vcm 200
-xlsub vdd 0 voutp voutm vrefp vrefn loutp loutm phi2e phi1 zero ldhi ldlo lcmp subadc
+xlsub vddl 0 voutp voutm vrefp vrefn loutp loutm phi2e phi1 zero ldhi ldlo lcmp subadc
 
 * STARTING STATE
-* the CMFB node starts at the bias block's VBCM, read from a first operating point
-.param cmfb_start=0.7
-.ic v(xdut.cmfb)={cmfb_start}
+* the CMFB node floats behind its sense capacitors, so it gets 1 Gohm to what they hold
+* (VBCM with the outputs at VCM); 200 us against a run of 2 us
+ecmfb ncmfb 0 value={v(xdut.vbcm) + (v(voutp) + v(voutm))/2 - v(vcm)}
+rcmfb ncmfb xdut.cmfb 1g

@@ -1,0 +1,54 @@
+ronresidue whole stage at 25 MS/s: reset, trim search through d_cosim, then conversions
+.include circuits/ota.spice
+.include circuits/cmfb.spice
+.include circuits/mdac.spice
+.include circuits/subadc.spice
+.include circuits/stage.spice
+
+.param period=40n
+.param t0=10n
+* conversions start once the search has finished (reset 2 cycles, search 34, margin 4)
+.param tconv={40*period}
+
+.include benches/stage_env.inc
+.include benches/trim_logic.inc
+
+* RESET
+vrst rsts 0 pwl(0 0 {2*period-t0} 0 {2*period-t0+0.1n} {vdd})
+rrst rsts rst_n 100
+
+* INPUT
+* shorted (zero) through the search, then eleven levels: both ends, both thresholds and d = 0
+vinp vinps 0 pwl(0 0.9 {tconv-15n} 0.9 {tconv-14.9n} 0.51 {tconv+1*period-15n} 0.51
++ {tconv+1*period-14.9n} 0.65 {tconv+2*period-15n} 0.65 {tconv+2*period-14.9n} 0.795
++ {tconv+3*period-15n} 0.795 {tconv+3*period-14.9n} 0.805 {tconv+4*period-15n} 0.805
++ {tconv+4*period-14.9n} 0.85 {tconv+5*period-15n} 0.85 {tconv+5*period-14.9n} 0.9
++ {tconv+6*period-15n} 0.9 {tconv+6*period-14.9n} 0.95 {tconv+7*period-15n} 0.95
++ {tconv+7*period-14.9n} 0.995 {tconv+8*period-15n} 0.995 {tconv+8*period-14.9n} 1.005
++ {tconv+9*period-15n} 1.005 {tconv+9*period-14.9n} 1.15 {tconv+10*period-15n} 1.15
++ {tconv+10*period-14.9n} 1.29)
+vinm vinms 0 pwl(0 0.9 {tconv-15n} 0.9 {tconv-14.9n} 1.29 {tconv+1*period-15n} 1.29
++ {tconv+1*period-14.9n} 1.15 {tconv+2*period-15n} 1.15 {tconv+2*period-14.9n} 1.005
++ {tconv+3*period-15n} 1.005 {tconv+3*period-14.9n} 0.995 {tconv+4*period-15n} 0.995
++ {tconv+4*period-14.9n} 0.95 {tconv+5*period-15n} 0.95 {tconv+5*period-14.9n} 0.9
++ {tconv+6*period-15n} 0.9 {tconv+6*period-14.9n} 0.85 {tconv+7*period-15n} 0.85
++ {tconv+7*period-14.9n} 0.805 {tconv+8*period-15n} 0.805 {tconv+8*period-14.9n} 0.795
++ {tconv+9*period-15n} 0.795 {tconv+9*period-14.9n} 0.65 {tconv+10*period-15n} 0.65
++ {tconv+10*period-14.9n} 0.51)
+
+.save v(xdut.vbcm) v(voutp) v(voutm) v(phi2) v(phi2e) v(vinp) v(vinm) v(vrefp) v(vrefn) v(dhi) v(dlo)
++ v(done) v(rst_n) v(phi1) v(xdut.topp) v(xdut.topm) v(xdut.vcmi) i(vdd) v(vdd)
+
+.control
+set num_threads=1
+tran 20p 2030n 0 100p
+let vod = v(voutp)-v(voutm)
+let vid = v(vinp)-v(vinm)
+let vref = v(vrefp)-v(vrefn)
+let vocm = (v(voutp)+v(voutm))/2
+let vicm = (v(xdut.topp)+v(xdut.topm))/2
+let vcmi = v(xdut.vcmi)
+let supply = -i(vdd)
+wrdata function.dat vod v(phi2) v(phi2e) vid vref v(dhi) v(dlo) v(done) v(rst_n) v(phi1) vocm vicm vcmi supply v(vdd)
+.endc
+.end

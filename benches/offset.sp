@@ -1,0 +1,62 @@
+ronresidue input-referred offset at zero input, before and after the trim search
+.include circuits/ota.spice
+.include circuits/cmfb.spice
+.include circuits/mdac.spice
+.include circuits/subadc.spice
+.include circuits/stage.spice
+
+.param period=40n
+.param t0=10n
+
+.include benches/stage_env.inc
+
+* CONTROL HAND-OVER
+* for the first four cycles the controls are held at zero trim (mid code, rounding unit on, cal
+* low) through 500 ohm, and the logic is held in reset; then the bench lets go and the logic
+* drives through 500 ohm. d_cosim cannot be restarted within a run, so both parts share one run.
+.param thand={4*period}
+.param gon=2m
+.param goff=1p
+acosim_in [phi1 rst_n cmp] [clk_d rst_d cmp_d] to_digital
+.model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+atrim [rst_d clk_d cmp_d] [done_d round_d hold_d cal_d trim4_d trim3_d trim2_d trim1_d trim0_d] trim_logic
+.model trim_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_sar.vvp"] delay=1p
+acosim_out [done_d round_d hold_d cal_d trim4_d trim3_d trim2_d trim1_d trim0_d]
++ [done logic_round logic_hold logic_cal logic_trim4 logic_trim3 logic_trim2 logic_trim1 logic_trim0] to_analog
+.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p
+cdone done 0 5f
+blround logic_round round i={(v(logic_round)-v(round))*(time > thand ? gon : goff)}
+blhold logic_hold hold i={(v(logic_hold)-v(hold))*(time > thand ? gon : goff)}
+blcal logic_cal cal i={(v(logic_cal)-v(cal))*(time > thand ? gon : goff)}
+bltrim4 logic_trim4 trim4 i={(v(logic_trim4)-v(trim4))*(time > thand ? gon : goff)}
+bltrim3 logic_trim3 trim3 i={(v(logic_trim3)-v(trim3))*(time > thand ? gon : goff)}
+bltrim2 logic_trim2 trim2 i={(v(logic_trim2)-v(trim2))*(time > thand ? gon : goff)}
+bltrim1 logic_trim1 trim1 i={(v(logic_trim1)-v(trim1))*(time > thand ? gon : goff)}
+bltrim0 logic_trim0 trim0 i={(v(logic_trim0)-v(trim0))*(time > thand ? gon : goff)}
+bfround round 0 i={(v(round)-vdd)*(time > thand ? goff : gon)}
+bfhold hold 0 i={v(hold)*(time > thand ? goff : gon)}
+bfcal cal 0 i={v(cal)*(time > thand ? goff : gon)}
+bftrim4 trim4 0 i={(v(trim4)-vdd)*(time > thand ? goff : gon)}
+bftrim3 trim3 0 i={v(trim3)*(time > thand ? goff : gon)}
+bftrim2 trim2 0 i={v(trim2)*(time > thand ? goff : gon)}
+bftrim1 trim1 0 i={v(trim1)*(time > thand ? goff : gon)}
+bftrim0 trim0 0 i={v(trim0)*(time > thand ? goff : gon)}
+
+* RESET AND INPUT
+vrst rsts 0 pwl(0 0 {thand} 0 {thand+0.1n} {vdd})
+rrst rsts rst_n 100
+vinp vinps 0 0.9
+vinm vinms 0 0.9
+
+.save v(xdut.vbcm) v(voutp) v(voutm) v(phi2e) v(phi1) v(done) v(rst_n) v(dhi) v(dlo) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+
+.control
+set num_threads=1
+tran 20p 1750n 0 100p
+let vod = v(voutp)-v(voutm)
+meas tran raw_residue find vod at=148.5n
+let offset_raw_mv = abs(raw_residue)/2*1e3
+wrdata offset.dat vod v(phi2e) v(phi1) v(done) v(rst_n) v(dhi) v(dlo) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+echo "offset_raw_mv = $&offset_raw_mv"
+.endc
+.end
