@@ -125,6 +125,8 @@ let turns = floor(tph[0]/360 + 0.5)
 let pm_dm = 180 + ph_dm - 360*turns
 let fc_dm_mhz = fc_dm/1e6
 set pm_text = "$&pm_dm"
+meas ac loop_db find tdb at=10k
+set loop_text = "$&loop_db"
 set fc_text = "$&fc_dm_mhz"
 
 * common mode, voltage then current
@@ -151,6 +153,7 @@ meas ac cm_loop_db find tcdb at=100k
 if $cmok
   echo "pm_deg = $pm_text"
   echo "fc_mhz = $fc_text"
+  echo "loop_gain_db = $loop_text"
   echo "cm_pm_deg = $&pm_cm"
   echo "cm_loop_db = $&cm_loop_db"
 else

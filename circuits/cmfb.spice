@@ -2,9 +2,10 @@
 .subckt cmfb vdd vss outp outm vcm vbcm cmfb phi1 phi1b phi2 phi2b
 
 * SENSE CAPACITORS
-* four MIM units a side against about 100 fF of load-gate capacitance on cmfb
-xccp outp cmfb sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
-xccm outm cmfb sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+* two MIM units a side, because every fF here loads the residue; the Cf network carries the
+* fast common-mode loop in phi2, so the CMFB only has to hold the level
+xccp outp cmfb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xccm outm cmfb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
 * REFRESH CAPACITORS
 * one unit a side, charged to VCM - VBCM in phi1 and laid across the sense pair in phi2

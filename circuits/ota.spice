@@ -9,8 +9,8 @@ xcu inp inm outp outm ota_cu
 .subckt ota_core vdd vss inp inm outp outm cmfb vbn vcn vcp vbp vbtrim trim0 trim1 trim2 trim3 trim4 round
 
 * TAIL
-* 400 uA at a Vds of 0.15 V, long for output resistance
-xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.6 ps=240.6
+* 500 uA, wide enough to stay out of triode at 0.15 V of Vds, long for output resistance
+xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=250 l=1 ad=72.5 as=72.5 pd=500.6 ps=500.6
 
 * INPUT PAIR
 * lvt so that VCMI stays near 0.8 V with the tail in saturation; wide for Vdsat near 0.1 V at 0.15 V of Vds
@@ -18,21 +18,21 @@ xm1p casp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.3 ad=17.4 as=17.4 pd
 xm1m casm inm tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.3 ad=17.4 as=17.4 pd=120.6 ps=120.6
 
 * NMOS CASCODE
-* Vds of 0.2 V at the lowest output (0.5 V), gm*ro of about 45 at ss_hot
-xm3p outm vcn casp vss sky130_fd_pr__nfet_01v8 w=40 l=0.3 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xm3m outp vcn casm vss sky130_fd_pr__nfet_01v8 w=40 l=0.3 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* L=0.5 for gm*ro near 90, which sets R_CAS; Vdsat near 0.11 V for 0.17 V of Vds at the lowest output
+xm3p outm vcn casp vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xm3m outp vcn casm vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
 
 * PMOS CASCODE
-* Vdsat near 0.14 V so that the output reaches 1.3 V at 1.7 V supply
-xm5p outm vcp loadp vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 ad=58 as=58 pd=400.6 ps=400.6
-xm5m outp vcp loadm vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 ad=58 as=58 pd=400.6 ps=400.6
+* short and no wider than the swing needs, its drain is the largest part of the output load
+xm5p outm vcp loadp vdd sky130_fd_pr__pfet_01v8 w=150 l=0.35 ad=43.5 as=43.5 pd=300.6 ps=300.6
+xm5m outp vcp loadm vdd sky130_fd_pr__pfet_01v8 w=150 l=0.35 ad=43.5 as=43.5 pd=300.6 ps=300.6
 
 * PMOS LOAD
-* three quarters fixed from vbp, one quarter from the CMFB, 9x the bias replica (180 uA) at 0.2 V
-xm7ap loadp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=135 l=0.5 ad=39.15 as=39.15 pd=270.6 ps=270.6
-xm7am loadm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=135 l=0.5 ad=39.15 as=39.15 pd=270.6 ps=270.6
-xm7bp loadp cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.5 ad=13.05 as=13.05 pd=90.58 ps=90.58
-xm7bm loadm cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.5 ad=13.05 as=13.05 pd=90.58 ps=90.58
+* three quarters fixed from vbp, one quarter from the CMFB, 11.4x the bias replica (228 uA) at 0.2 V
+xm7ap loadp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=171 l=0.5 ad=49.59 as=49.59 pd=342.6 ps=342.6
+xm7am loadm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=171 l=0.5 ad=49.59 as=49.59 pd=342.6 ps=342.6
+xm7bp loadp cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=57 l=0.5 ad=16.53 as=16.53 pd=114.6 ps=114.6
+xm7bm loadm cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=57 l=0.5 ad=16.53 as=16.53 pd=114.6 ps=114.6
 
 * TRIM DAC
 xtrim vdd vss casp casm vbtrim trim0 trim1 trim2 trim3 trim4 round trimdac
