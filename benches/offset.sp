@@ -49,6 +49,7 @@ vinp vinps 0 0.9
 vinm vinms 0 0.9
 
 .save v(xdut.vbcm) v(voutp) v(voutm) v(phi2e) v(phi1) v(done) v(rst_n) v(dhi) v(dlo) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
++ v(xdut.topp) v(xdut.topm) v(xdut.vcmi)
 
 .control
 set num_threads=1
@@ -56,7 +57,10 @@ tran 20p 1750n 0 100p
 let vod = v(voutp)-v(voutm)
 meas tran raw_residue find vod at=148.5n
 let offset_raw_mv = abs(raw_residue)/2*1e3
-wrdata offset.dat vod v(phi2e) v(phi1) v(done) v(rst_n) v(dhi) v(dlo) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+let vocm = (v(voutp)+v(voutm))/2
+let vicm = (v(xdut.topp)+v(xdut.topm))/2
+let vcmi = v(xdut.vcmi)
+wrdata offset.dat vod v(phi2e) v(phi1) v(done) v(rst_n) v(dhi) v(dlo) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) vocm vicm vcmi
 echo "offset_raw_mv = $&offset_raw_mv"
 .endc
 .end

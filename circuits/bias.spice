@@ -8,10 +8,11 @@ xn0 pref iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 xp0 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * VCMI REPLICA
-* input device at the OTA's current density over 7.5 kohm, so VCMI is Vgs1 plus 0.15 V of tail headroom
+* input device at the OTA's current density over 3.75 kohm, which also carries the trim replica's
+* 20 uA, so VCMI is Vgs1 plus 0.15 V of tail headroom
 xp1 vcmi pref vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xm1v vcmi vcmi vsrc vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=0.3 ad=1.392 as=1.392 pd=10.18 ps=10.18
-xrt vsrc vss vss sky130_fd_pr__res_high_po w=0.69 l=14.8
+xrt vsrc vss vss sky130_fd_pr__res_high_po w=0.69 l=6.85
 
 * TAIL REFERENCE
 * wide-swing: the replica input device holds the tail replica at the OTA's own tail Vds
@@ -44,9 +45,10 @@ xm5c vbcm vcp p7c vdd sky130_fd_pr__pfet_01v8 w=13 l=0.35 ad=3.77 as=3.77 pd=26.
 xn5 vbcm iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * TRIM DAC BIAS
-* thirteen 1 um fingers, so a trim unit finger carries 1/13 of the reference (1.5 uA)
+* an input-device replica at the OTA's Vgs sets the trim unit, so the unit follows the input pair's
+* current; thirteen 1 um fingers, so a trim unit finger carries 1/13 of it (1.5 uA)
+xm1t vbtrim vcmi vsrc vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=0.3 ad=1.392 as=1.392 pd=10.18 ps=10.18
 xpt vbtrim vbtrim vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=2 nf=13 ad=3.77 as=3.77 pd=59.54 ps=59.54
-xn6 vbtrim iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * DECOUPLING
 * VCMI takes the top-plate kicks, so it gets the largest

@@ -71,7 +71,7 @@ def check_common_mode(time, signals, records):
 
 
 OFFSET_NAMES = ["vod", "phi2e", "phi1", "done", "rst_n", "dhi", "dlo", "trim4", "trim3", "trim2", "trim1",
-                "trim0"]
+                "trim0", "vocm", "vicm", "vcmi"]
 
 
 def offset_main(path):
@@ -85,6 +85,7 @@ def offset_main(path):
         records = conversions(time, signals, half, t_done + 40e-9)
         if len(records) < 2:
             raise WaveformError(f"only {len(records)} conversions after the search")
+        check_common_mode(time, signals, records)
         if any(record["d"] != 0 for record in records):
             raise WaveformError("a zero-input conversion did not decide d = 0")
         code = sum(2 ** bit for bit in range(5) if value_at(time, signals[f"trim{bit}"], time[-1]) > half)
