@@ -20,7 +20,7 @@ The plan was reviewed twice before and during the first build. The first round f
    * - DR-2
      - With Cf open and the summing nodes floating, C_U makes the OTA a latch and the outputs run to a rail before phi2.
      - high
-     - The output reset follows phi2b, and hold in calibration. The rail case is gone, but the settle bench reads 16 to 40 mV of differential output at the phi2 edge, above the 5 mV that the finding asked for. The output moves after the top plates open at phi1e, while the reset is still closed. We have not isolated the cause yet, and it is listed in signoff/pending.
+     - The output reset follows phi2b, and hold in calibration. The rail case is gone, but the settle bench reads 16 to 40 mV of differential output at the phi2 edge, above the 5 mV that the finding asked for. A debug run of the settle bench at tt shows the floating bottom plates moving 46 mV and the summing nodes 36 mV in the 19.0 to 20.5 ns gap after the sampling switches open, which the OTA drives into the reset's R_on with C_U feeding part of it back. The fix (a stronger or differential reset) is not made yet, and the row reset_output is listed in signoff/pending.
      - settle bench prints vod_at_phi2_mv; function and offset benches.
    * - DR-3
      - The next stage sampling on the phi2 fall sees the charge of this stage's opening switches.
