@@ -55,7 +55,7 @@ The plan was reviewed twice before and during the first build. The first round f
    * - DR-9
      - The long decks were priced at a tenth of their CPU time.
      - high
-     - 100 ps maximum step with the edges on breakpoints, only measured nodes saved, 8 offset samples in CI. Measured at tt on this machine: settle 50 s for 5 cycles of 120 ns (about 3.4 s per 40 ns), function about 260 s for 51 cycles (over the 200 s budget, listed), startup 130 s for 1.2 us.
+     - 100 ps maximum step with the edges on breakpoints, only measured nodes saved, 8 offset samples in CI. Measured alone at tt on this machine: settle 56 s for 5 cycles of 120 ns, function 215 s for 51 cycles (4.2 s a cycle) and offset 232 s a sample for 44 cycles, so both long decks are over the 200 s budget and listed; startup took 128 s of CPU for 1.2 us. The whole sign-off run took 9 min on 8 cores.
      - the CI log's wall time.
    * - R2-1
      - The next stage keeps the previous residue, so a constant full-scale input times a smaller step than 0.8 V.

@@ -1,7 +1,7 @@
 """Reconstruction error, trim cycles and power of the whole stage from a function run."""
 import sys
 
-from measure.waveform import (WaveformError, crossing, high_intervals, mean_over, read_wrdata,
+from measure.waveform import (WaveformError, check_common_mode, crossing, mean_over, read_wrdata,
                               value_at)
 
 FULL_SCALE = 1.6              # differential peak to peak, V
@@ -58,18 +58,6 @@ def conversions(time, signals, half, after):
     return result
 
 
-def check_common_mode(time, signals, records):
-    for record in records:
-        when = record["instant"]
-        output = value_at(time, signals["vocm"], when)
-        summing = value_at(time, signals["vicm"], when)
-        reference = value_at(time, signals["vcmi"], when)
-        if abs(output - 0.9) > 0.05:
-            raise WaveformError(f"output common mode {output:.3f} V at {when:g} s is outside VCM +- 50 mV")
-        if abs(summing - reference) > 0.02:
-            raise WaveformError(f"input common mode {summing:.3f} V at {when:g} s is outside VCMI +- 20 mV")
-
-
 OFFSET_NAMES = ["vod", "phi2e", "phi1", "done", "rst_n", "dhi", "dlo", "trim4", "trim3", "trim2", "trim1",
                 "trim0", "vocm", "vicm", "vcmi"]
 
@@ -85,7 +73,7 @@ def offset_main(path):
         records = conversions(time, signals, half, t_done + 40e-9)
         if len(records) < 2:
             raise WaveformError(f"only {len(records)} conversions after the search")
-        check_common_mode(time, signals, records)
+        check_common_mode(time, signals, [record["instant"] for record in records])
         if any(record["d"] != 0 for record in records):
             raise WaveformError("a zero-input conversion did not decide d = 0")
         code = sum(2 ** bit for bit in range(5) if value_at(time, signals[f"trim{bit}"], time[-1]) > half)
@@ -114,7 +102,7 @@ def main(argv):
         records = conversions(time, signals, half, t_done + 80e-9)
         if len(records) < 9:
             raise WaveformError(f"only {len(records)} conversions after the search")
-        check_common_mode(time, signals, records)
+        check_common_mode(time, signals, [record["instant"] for record in records])
         decisions = {record["d"] for record in records}
         if decisions != {-1, 0, 1}:
             raise WaveformError(f"conversions cover decisions {sorted(decisions)}, not all three")

@@ -1,7 +1,8 @@
 """Static closed-loop gain error of the residue across the output range."""
 import sys
 
-from measure.waveform import WaveformError, high_intervals, mean_over, read_wrdata, value_at
+from measure.waveform import (WaveformError, check_common_mode, high_intervals, mean_over, read_wrdata,
+                              value_at)
 
 FINAL_WINDOW = 2e-9
 FINAL_GUARD = 0.5e-9
@@ -56,12 +57,7 @@ def main(argv):
         time, signals = read_wrdata(argv[1], names)
         vdd = max(signals["phi2"])
         records = levels(time, signals, vdd)
-        for record in records:
-            when = record["start"]
-            if abs(value_at(time, signals["vocm"], when + 15e-9) - 0.9) > 0.05:
-                raise WaveformError(f"output common mode outside VCM +- 50 mV in the phase at {when:g} s")
-            if abs(value_at(time, signals["vicm"], when + 15e-9) - value_at(time, signals["vcmi"], when + 15e-9)) > 0.02:
-                raise WaveformError(f"input common mode outside VCMI +- 20 mV in the phase at {when:g} s")
+        check_common_mode(time, signals, [record["start"] + 15e-9 for record in records])
         pairs = slopes(records)
         decisions = {record["d"] for record in records}
         if decisions != {-1, 0, 1}:

@@ -1,6 +1,7 @@
 """Settling time of the residue in each amplifying phase."""
 import sys
 
+from measure import waveform
 from measure.waveform import WaveformError, high_intervals, mean_over, read_wrdata, value_at
 
 FINAL_WINDOW = 2e-9           # averaged just before phi2 falls
@@ -49,16 +50,8 @@ def worst_full_scale(records):
 
 
 def check_common_mode(time, signals, records, vcm):
-    for record in records:
-        when = record["end"] - FINAL_GUARD
-        output = value_at(time, signals["vocm"], when)
-        summing = value_at(time, signals["vicm"], when)
-        reference = value_at(time, signals["vcmi"], when)
-        if abs(output - vcm) > 0.05:
-            raise WaveformError(f"output common mode {output:.3f} V at {when:g} s is outside VCM +- 50 mV")
-        if abs(summing - reference) > 0.02:
-            raise WaveformError(f"input common mode {summing:.3f} V at {when:g} s is outside "
-                                f"VCMI {reference:.3f} V +- 20 mV")
+    """Both common modes near the end of every phase, where the residue has settled."""
+    waveform.check_common_mode(time, signals, [record["end"] - FINAL_GUARD for record in records], vcm)
 
 
 def main(argv):

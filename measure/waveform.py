@@ -90,3 +90,16 @@ def mean_over(time, values, start, end):
     points.append((end, value_at(time, values, end)))
     area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
     return area / (end - start)
+
+
+def check_common_mode(time, signals, instants, vcm=0.9):
+    """Output common mode within VCM +- 50 mV and summing nodes within VCMI +- 20 mV at each instant."""
+    for when in instants:
+        output = value_at(time, signals["vocm"], when)
+        summing = value_at(time, signals["vicm"], when)
+        reference = value_at(time, signals["vcmi"], when)
+        if abs(output - vcm) > 0.05:
+            raise WaveformError(f"output common mode {output:.3f} V at {when:g} s is outside VCM +- 50 mV")
+        if abs(summing - reference) > 0.02:
+            raise WaveformError(f"input common mode {summing:.3f} V at {when:g} s is outside "
+                                f"VCMI {reference:.3f} V +- 20 mV")
