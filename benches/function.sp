@@ -13,6 +13,17 @@ ronresidue whole stage at 25 MS/s: reset, trim search through d_cosim, then conv
 .include benches/stage_env.inc
 .include benches/trim_logic.inc
 
+* LOGIC OUTPUT DRIVERS
+* a standard cell's output resistance into each control pin
+rdrv_round logic_round round 500
+rdrv_hold logic_hold hold 500
+rdrv_cal logic_cal cal 500
+rdrv_trim4 logic_trim4 trim4 500
+rdrv_trim3 logic_trim3 trim3 500
+rdrv_trim2 logic_trim2 trim2 500
+rdrv_trim1 logic_trim1 trim1 500
+rdrv_trim0 logic_trim0 trim0 500
+
 * RESET
 vrst rsts 0 pwl(0 0 {2*period-t0} 0 {2*period-t0+0.1n} {vdd})
 rrst rsts rst_n 100

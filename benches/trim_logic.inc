@@ -9,14 +9,4 @@ acosim_out [done_d round_d hold_d cal_d trim4_d trim3_d trim2_d trim1_d trim0_d]
 + [done logic_round logic_hold logic_cal logic_trim4 logic_trim3 logic_trim2 logic_trim1 logic_trim0] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p
 
-* LOGIC OUTPUT DRIVERS
-* a standard cell's output resistance into each control pin
-rdrv_round logic_round round 500
-rdrv_hold logic_hold hold 500
-rdrv_cal logic_cal cal 500
-rdrv_trim4 logic_trim4 trim4 500
-rdrv_trim3 logic_trim3 trim3 500
-rdrv_trim2 logic_trim2 trim2 500
-rdrv_trim1 logic_trim1 trim1 500
-rdrv_trim0 logic_trim0 trim0 500
 cdone done 0 5f

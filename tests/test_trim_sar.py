@@ -1,4 +1,5 @@
 import os
+import shutil
 import subprocess
 import tempfile
 
@@ -20,13 +21,16 @@ def test_cosim_smoke():
     """The logic through ngspice's d_cosim against a virtual offset of 13.2 trim steps."""
     subprocess.run(["make", "-s", "rtl"], cwd=ROOT, check=True)
     folder = tempfile.mkdtemp()
+    # ngspice lower-cases sim_args, so the image is copied under a lower-case name beside the deck
+    shutil.copy(os.path.join(ROOT, "build/rtl/trim_sar.vvp"), os.path.join(folder, "trim_sar.vvp"))
     with open(os.path.join(ROOT, "tests/cases/cosim_smoke.sp")) as handle:
-        deck = handle.read().replace("$ROOT", ROOT)
+        deck = handle.read().replace("$ROOT/build/rtl/trim_sar.vvp", "./trim_sar.vvp")
     deck = "trim logic smoke test\n.param vdd=1.8\n" + deck
     path = os.path.join(folder, "cosim_smoke.sp")
     with open(path, "w") as handle:
         handle.write(deck)
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True, timeout=300)
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True, timeout=120,
+                            stdin=subprocess.DEVNULL)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line and line.split(" = ")[0] in ("trim_code", "done_cycle"))
     assert float(figures["trim_code"]) == 13
