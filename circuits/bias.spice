@@ -1,4 +1,3 @@
-* ronresidue cascode bias generator and VCMI replica
 .subckt bias vdd vss iref vbn vcn vcp vbp vbcm vbtrim vcmi
 
 * REFERENCE MIRROR
@@ -33,7 +32,7 @@ xm5v vcp vcp pcas vdd sky130_fd_pr__pfet_01v8 w=13 l=0.35 ad=3.77 as=3.77 pd=26.
 xn3 vcp iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * PMOS LOAD BIAS
-* cascoded replica, one tenth of the OTA's load width
+* cascoded replica of the OTA's load at its current density
 xm7r p7 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm5r vbp vcp p7 vdd sky130_fd_pr__pfet_01v8 w=13 l=0.35 ad=3.77 as=3.77 pd=26.58 ps=26.58
 xn4 vbp iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

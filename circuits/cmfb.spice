@@ -1,4 +1,3 @@
-* ronresidue switched-capacitor CMFB
 .subckt cmfb vdd vss outp outm vcm vbcm cmfb phi1 phi1b phi2 phi2b
 
 * SENSE CAPACITORS

@@ -1,4 +1,3 @@
-* ronresidue telescopic cascode OTA with cross-coupled C_U and trim DAC
 .subckt ota vdd vss inp inm outp outm cmfb vbn vcn vcp vbp vbtrim trim0 trim1 trim2 trim3 trim4 round
 xcore vdd vss inp inm outp outm cmfb vbn vcn vcp vbp vbtrim trim0 trim1 trim2 trim3 trim4 round ota_core
 xcu inp inm outp outm ota_cu

@@ -1,4 +1,3 @@
-* ronresidue first pipeline stage, top level
 .subckt stage vdd vss vinp vinm voutp voutm vrefp vrefn vcm iref phi1 phi1b phi1e phi1eb phi2 phi2b
 + cal hold round trim0 trim1 trim2 trim3 trim4 dhi dlo cmp
 

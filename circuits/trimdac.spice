@@ -1,4 +1,3 @@
-* ronresidue 5-bit steered trim DAC at the OTA cascode nodes
 .subckt trimdac vdd vss casp casm vbtrim trim0 trim1 trim2 trim3 trim4 round
 
 * UNIT SOURCES
