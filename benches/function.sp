@@ -7,8 +7,9 @@ ronresidue whole stage at 25 MS/s: reset, trim search through d_cosim, then conv
 
 .param period=40n
 .param t0=10n
-* conversions start once the search has finished (reset 2 cycles, search 34, margin 4)
-.param tconv={40*period}
+* conversions start once the search has finished (reset 2 cycles, search 34, margin 2)
+.param tconv={38*period}
+* run time at tt (signoff sim, 2026-12-25): 140 s for 1950 ns, 2.9 s a 40 ns cycle
 
 .include benches/stage_env.inc
 .include benches/trim_logic.inc
@@ -52,7 +53,7 @@ vinm vinms 0 pwl(0 0.9 {tconv-15n} 0.9 {tconv-14.9n} 1.29 {tconv+1*period-15n} 1
 
 .control
 set num_threads=1
-tran 20p 2030n 0 100p
+tran 20p 1950n 0 100p
 let vod = v(voutp)-v(voutm)
 let vid = v(vinp)-v(vinm)
 let vref = v(vrefp)-v(vrefn)

@@ -7,6 +7,7 @@ ronresidue input-referred offset at zero input, before and after the trim search
 
 .param period=40n
 .param t0=10n
+* run time at tt (signoff sim, 2 samples at once, 2026-12-25): 158 s a sample for 1750 ns, 3.6 s a 40 ns cycle
 
 .include benches/stage_env.inc
 

@@ -8,6 +8,7 @@ ronresidue residue settling, full-scale steps of alternating sign with phi2 stre
 * 120 ns period keeps phi1 as at 25 MS/s and stretches phi2 to 98.5 ns for the final value
 .param period=120n
 .param t0=10n
+* run time alone at tt (signoff sim, 2026-12-25): 27.5 s for 590 ns, 5.6 s a 120 ns cycle
 
 .include benches/stage_env.inc
 

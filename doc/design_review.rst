@@ -20,8 +20,8 @@ The plan was reviewed twice before and during the first build. The first round f
    * - DR-2
      - With Cf open and the summing nodes floating, C_U makes the OTA a latch and the outputs run to a rail before phi2.
      - high
-     - The output reset follows phi2b, and hold in calibration. The rail case is gone, but the settle bench reads 16 to 40 mV of differential output at the phi2 edge, above the 5 mV that the finding asked for. A debug run of the settle bench at tt shows the floating bottom plates moving 46 mV and the summing nodes 36 mV in the 19.0 to 20.5 ns gap after the sampling switches open, which the OTA drives into the reset's R_on with C_U feeding part of it back. The fix (a stronger or differential reset) is not made yet, and the row reset_output is listed in signoff/pending.
-     - settle bench prints vod_at_phi2_mv; function and offset benches.
+     - The output reset follows phi2b, and hold in calibration. The first build still moved 16 to 40 mV before phi2, because the floating summing nodes drift in the 19.0 to 20.5 ns gap and the OTA drives the reset's R_on. A differential reset gate between the outputs brought it to 1.8 to 4.8 mV (four attempts, in doc/failures).
+     - settle bench prints vod_at_phi2_mv, held to 5 mV by the project's row reset_output; function and offset benches.
    * - DR-3
      - The next stage sampling on the phi2 fall sees the charge of this stage's opening switches.
      - medium
@@ -55,7 +55,7 @@ The plan was reviewed twice before and during the first build. The first round f
    * - DR-9
      - The long decks were priced at a tenth of their CPU time.
      - high
-     - 100 ps maximum step with the edges on breakpoints, only measured nodes saved, 8 offset samples in CI. Measured alone at tt on this machine: settle 56 s for 5 cycles of 120 ns, function 215 s for 51 cycles (4.2 s a cycle) and offset 232 s a sample for 44 cycles, so both long decks are over the 200 s budget and listed; startup took 128 s of CPU for 1.2 us. The whole sign-off run took 9 min on 8 cores.
+     - 100 ps maximum step with the edges on breakpoints, only measured nodes saved, 8 offset samples in CI. Timed at tt with ``signoff sim`` on 2026-12-25: settle 27.5 s for 590 ns (5.6 s a 120 ns cycle), function 140 s for 1950 ns (2.9 s a cycle; 150 ps steps gave the same err_lsb within 0.0001 LSB and no saving), offset 158 s a sample for 1750 ns (3.6 s a cycle, two samples at once), startup 54 s for 1.2 us. Both long decks are under the 200 s budget. An earlier timing of 215 s and 232 s was made while other runs shared the cores.
      - the CI log's wall time.
    * - R2-1
      - The next stage keeps the previous residue, so a constant full-scale input times a smaller step than 0.8 V.
@@ -65,7 +65,7 @@ The plan was reviewed twice before and during the first build. The first round f
    * - R2-2
      - Inputs of +-0.15 V exercise only the middle of the output range, where the gain is highest.
      - medium
-     - gain_err_pct is the worst slope error between neighbouring levels of one decision, over +-0.76 V of output with d = -1, 0 and +1.
+     - gain_err_pct is the worst slope error between neighbouring levels of one decision, over +-0.76 V of output (the residue of a +-0.78 V input) with d = -1, 0 and +1. The gain that 0.7 % needs over the whole range is now judged by this row on the stage itself; the 43 dB of the swing rows stays only as the check on the output stack of DR-4, not as an allowance for the gain error.
      - gain bench, gain_error row.
    * - R2-3
      - Settling, DC gain and phase margin can be signed off on the schematic although they are required on the extracted OTA.

@@ -99,8 +99,8 @@ def main():
         w(f"* SWITCHES, {side.upper()} SIDE")
         w("* top plate and sampling switches sized for 0.1 % in 18 ns with the 50 ohm source")
         w(tg(f"top{side}", top, "vcmi", "top_en", 8, 16))
-        w(tg(f"ins{side}", f"bs{side}", vin, "samp_en", 4, 20))
-        w(tg(f"inf{side}", f"bf{side}", vin, "samp_en", 4, 20))
+        w(tg(f"ins{side}", f"bs{side}", vin, "samp_en", 2, 10))
+        w(tg(f"inf{side}", f"bf{side}", vin, "samp_en", 2, 10))
         w("* feedback switch is in the loop, so it is the widest")
         w(tg(f"fb{side}", f"bf{side}", vout, "amp_en", 16, 80))
         w(tg(f"hi{side}", f"bs{side}", ref_hi, "hi_en", 8, 40))
@@ -111,6 +111,11 @@ def main():
         w(tg(f"dcm{side}", f"bd{side}", "vcm", "cdv_en", 1, 4))
         w("* output reset holds the OTA at VCM whenever the loop is open")
         w(tg(f"rst{side}", vout, "vcm", "rst_en", 8, 40))
+
+    w("")
+    w("* DIFFERENTIAL RESET")
+    w("* shorts the outputs together while the loop is open, against the floating summing nodes")
+    w(tg("rstd", "outp", "outm", "rst_en", 32, 160))
 
     w("")
     w("* WIRE LOADS")
