@@ -31,6 +31,8 @@ build:
 # TESTS
 test: setup all
 	$(PYTHON) -m pytest -q tests
+	@echo "pending (signoff/pending), not met or not built yet:"
+	@sed 's/^/  /' signoff/pending
 	$(SIGNOFF) run $(CONFIG)
 
 # STAGE AT TYPICAL

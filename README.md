@@ -17,29 +17,29 @@ vinm ---+        ^ dhi dlo     ^ cal hold               ^ bias        ^ trim[4:0
 
 ## Results
 
-All figures below come from one full sign-off run, `signoff run signoff/ronresidue.toml`, on the circuits of commit d6639eb (8 cores, 9 min). Every figure is from the schematic with junction areas and estimated wire loads; the OTA is not drawn yet, so none is from an extracted layout. Corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 100 C), ss_cold (1.7 V, -20 C) and ff_cold (1.9 V, -20 C), with resistor and capacitor corners as the locked limits give them.
+All figures below come from one full sign-off run, `signoff run signoff/ronresidue.toml` called by `.ci/run` on a clean clone, on the circuits of commit e9a2136 (8 cores; the spec check took 381 s and the fault check 31 s). Every figure is from the schematic with junction areas and estimated wire loads; the OTA is not drawn yet, so none is from an extracted layout. Corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 100 C), ss_cold (1.7 V, -20 C) and ff_cold (1.9 V, -20 C), with resistor and capacitor corners as the locked limits give them.
 
 | Figure | Limit | Worst | Where | Range over corners | Bench |
 |---|---|---|---|---|---|
-| Settling of a 0.8 V step to 0.2 % | 16 ns | 13.5 ns | ss_hot | 9.4 to 13.5 ns | settle |
+| Settling of a 0.8 V step to 0.2 % | 16 ns | 14.1 ns | ss_hot | 9.3 to 14.1 ns | settle |
 | OTA DC gain | 57 dB min | 60.8 dB | ss_hot | 60.8 to 64.5 dB | ota_ac |
 | OTA gain at +-0.4 V a side | 43 dB min | 45.2 dB | ss_hot | 45.2 to 57.9 dB | ota_ac |
-| Phase margin at the stage's beta | 60 deg min | 88.6 deg | ff_cold | 88.6 to 100.3 deg | loop |
-| CMFB phase margin in phi2 | 45 deg min | 130.2 deg | ss_cold | 130.2 to 164.7 deg | loop |
-| Static gain error over +-0.76 V of output | +-0.7 % | -0.68 % | ff_cold | -0.35 to -0.68 % | gain |
-| Offset after trim, 8 mismatch samples | 1.5 mV | 0.63 mV | tt | 0.02 to 0.63 mV | offset |
-| Offset before trim, 8 mismatch samples | reported | 6.2 mV | tt | 1.0 to 6.2 mV | offset |
+| Phase margin at the stage's beta | 60 deg min | 90.0 deg | ff_cold | 90.0 to 102.1 deg | loop |
+| CMFB phase margin in phi2 | 45 deg min | 130.4 deg | ss_cold | 130.4 to 164.7 deg | loop |
+| Static gain error over +-0.76 V of output | +-0.7 % | -0.63 % | ss_hot | -0.32 to -0.63 % | gain |
+| Offset after trim, 8 mismatch samples | 1.5 mV | 0.59 mV | tt | 0.03 to 0.59 mV | offset |
+| Offset before trim, 8 mismatch samples | reported | 6.3 mV | tt | 1.0 to 6.3 mV | offset |
 | Trim search, reset to done | 40 cycles | 34 cycles | tt | 34 in every sample | offset |
 | Trim range at the OTA input | reported | | | 17.8 to 25.0 mV | trim |
 | Trim step at the OTA input | 1 mV | 0.83 mV | ss_hot | 0.60 to 0.83 mV | trim |
-| Reconstruction error, whole stage at 25 MS/s | 1 LSB | 0.62 LSB | ff_cold | 0.28 to 0.62 LSB | function |
-| Supply power while converting | 1.6 mW | 1.27 mW | tt | | function |
+| Reconstruction error, whole stage at 25 MS/s | 1 LSB | 0.52 LSB | ff_cold | 0.26 to 0.52 LSB (0.42 at tt) | function |
+| Supply power while converting | 1.6 mW | 1.28 mW | tt | | function |
 | Power-up to bias and common modes in band | 1000 ns | 677 ns | ss_cold | 597 to 677 ns | startup |
-| Output at the phi2 edge (design review DR-2) | 5 mV | 40 mV, missed | ss_cold | 16 to 40 mV | settle |
+| Output at the phi2 edge (design review DR-2) | 5 mV | 4.8 mV | ss_cold | 1.8 to 4.8 mV | settle |
 
 The function bench resets the stage, runs the trim search through d_cosim with the stage's own comparator, and then converts eleven levels across full scale, near both thresholds and at zero, into a second MDAC and sub-ADC clocked by phi2e. The offset rows take 8 fixed-seed mismatch samples at tt.
 
-Still open, and printed by every sign-off run from signoff/pending: the OTA layout and its extracted runs, the pz check of the transfer-function model, the stage model with its gain comparison and SFDR, the trim logic's own bench and flow, the datasheet, the output level at the phi2 edge, and the longer sweeps.
+Still open, and listed in signoff/pending: the OTA layout and its extracted runs, the pz check of the transfer-function model, the stage model with its gain comparison and SFDR, the trim logic's own bench and flow, the datasheet, and the longer sweeps. `make test` prints that list before the sign-off run, and the sign-off run prints the rows among them with their reasons.
 
 ## Blocks
 
