@@ -7,7 +7,6 @@ ronresidue OTA small-signal values for the transfer-function model
 .control
 set num_threads=1
 op
-let m1 = @m.xota.xcore.xm1p.msky130_fd_pr__nfet_01v8_lvt[gm]
 let vocm = (v(outp)+v(outm))/2
 if abs(vocm - 0.9) gt 0.05
   echo "error: output common mode $&vocm V"

@@ -43,4 +43,14 @@ xqn q holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 xqbp qb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xqbn qb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* WIRE LOADS
+* estimated for a compact cell, equal on both halves so that they add no offset
+cwtail tail vss 1f
+cwdp dp vss 1f
+cwdm dm vss 1f
+cwop op vss 1.5f
+cwom om vss 1.5f
+cwq q vss 1f
+cwqb qb vss 1f
+
 .ends strongarm

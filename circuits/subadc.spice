@@ -104,4 +104,23 @@ xdlosensen dlosense dlo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 xcmpp cmp qblow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xcmpn cmp qblow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* WIRE LOADS
+* estimated: the mux outputs and thresholds run a few um to the comparators, the clocks about
+* 20 um, and dhi, dlo and cmp leave the cell for the MDAC's DAC select and the trim logic
+cwhighinp highinp vss 2f
+cwhighinm highinm vss 2f
+cwhighrefp highrefp vss 2f
+cwhighrefm highrefm vss 2f
+cwlowinp lowinp vss 2f
+cwlowinm lowinm vss 2f
+cwlowrefp lowrefp vss 2f
+cwlowrefm lowrefm vss 2f
+cwclkhigh clkhigh vss 3f
+cwclklow clklow vss 3f
+cwcalen calen vss 3f
+cwcaldis caldis vss 3f
+cwdhi dhi vss 5f
+cwdlo dlo vss 5f
+cwcmp cmp vss 5f
+
 .ends subadc

@@ -99,6 +99,8 @@ def main():
         w(f"* SWITCHES, {side.upper()} SIDE")
         w("* top plate and sampling switches sized for 0.1 % in 18 ns with the 50 ohm source")
         w(tg(f"top{side}", top, "vcmi", "top_en", 8, 16))
+        w("* sampling gates at a quarter of the default width, about 4 x 447 ohm at ss_cold: into Cs or Cf")
+        w("* (0.3 pF) a 0.5 ns time constant; the narrower gates moved the ff_cold gain error -0.68 to -0.61 %")
         w(tg(f"ins{side}", f"bs{side}", vin, "samp_en", 2, 10))
         w(tg(f"inf{side}", f"bf{side}", vin, "samp_en", 2, 10))
         w("* feedback switch is in the loop, so it is the widest")
@@ -114,7 +116,8 @@ def main():
 
     w("")
     w("* DIFFERENTIAL RESET")
-    w("* shorts the outputs together while the loop is open, against the floating summing nodes")
+    w("* shorts the outputs together while the loop is open, against the floating summing nodes;")
+    w("* four times the gates to VCM, since half that width still left 7.3 mV at the phi2 edge at ss_cold")
     w(tg("rstd", "outp", "outm", "rst_en", 32, 160))
 
     w("")
