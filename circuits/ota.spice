@@ -50,7 +50,7 @@ cwinm inm vss 5f
 * CROSS-COUPLED C_U
 * one MIM unit each, output to the gate of the opposite-sense input device. make cu-choice (the
 * transfer-function model on the ota_op bench at tt) meets 65 degrees without C_U and sets the
-* 2 Cgd1 floor at 12.6 fF, which one unit covers
+* 2 Cgd1 floor at 11.6 fF, which one unit covers
 xcup outp inp sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xcum outm inm sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 .ends ota_cu

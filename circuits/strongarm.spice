@@ -1,7 +1,7 @@
 .subckt strongarm vdd vss inp inm refp refm clk q qb
 
 * TAIL AND INPUT PAIRS
-xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the evaluation current, 675 ps at ss_cold
+xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the evaluation current, 0.74 ns worst at ss_hot (comparator bench)
 xinp dp inp tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ WL 1.8 um2 per device, about 5 mV sigma for both pairs
 xrefm dp refm tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xinm dm inm tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58

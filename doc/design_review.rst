@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first build. The first round found DR-1 to DR-9, the second round the cases R2-1 to R2-3. Each finding below gives the failing case, its severity, what we did about it and the test or run that now covers it. Figures quote the bench and corner that produced them; the corner runs were made with ``signoff sim signoff/ronresidue.toml BENCH --corner C``.
+The plan was reviewed twice before and during the first build. The first round found DR-1 to DR-9, the second round the cases R2-1 to R2-3. Each finding below gives the failing case, its severity, what we did about it and the test or run that now covers it. Figures quote the bench and corner that produced them. Unless a row says otherwise they come from the sign-off run that ``.ci/run`` made on a clean clone of commit faa3f94; single-corner runs were made with ``signoff sim signoff/ronresidue.toml BENCH --corner C``.
 
 .. list-table::
    :header-rows: 1
@@ -30,12 +30,12 @@ The plan was reviewed twice before and during the first build. The first round f
    * - DR-4
      - The output stack loses headroom at ss_hot and the cascodes enter triode at full swing.
      - medium
-     - Node voltages budgeted at 1.7 V (tail 0.15 V, input drains 0.33 V, PMOS load 0.2 V). 45.1 dB at +-0.4 V a side at ss_hot.
+     - Node voltages budgeted at 1.7 V (tail 0.15 V, input drains 0.33 V, PMOS load 0.2 V). 45.2 dB at +-0.4 V a side at ss_hot.
      - ota_ac prints gain_swing_high_db and gain_swing_low_db beside dc_gain_db; the gain bench covers the whole output range.
    * - DR-5
      - A sign-only search truncates, the decision term is twice its budget and the LSB grows as gm falls.
      - high
-     - A half-LSB unit is on during the trials and off at done; the reset is released for 4 of 6 cycles of each trial. The trim unit current is set by an input-device replica at the OTA's Vgs, so the LSB follows Id1/gm1: 0.70 to 0.90 mV over the four corners (trim bench), under the 1 mV budget. It does not follow gm1 exactly.
+     - A half-LSB unit is on during the trials and off at done; the reset is released for 4 of 6 cycles of each trial. The trim unit current is set by an input-device replica at the OTA's Vgs, so the LSB follows Id1/gm1: 0.60 to 0.83 mV over the four corners (trim bench), under the 1 mV budget. It does not follow gm1 exactly.
      - offset rows (8 samples at tt); trim bench at every corner; the logic's testbench has cases one step either side of a code boundary. The 64-sample make target is not run yet (pending).
    * - DR-6
      - Model and transistors compared at different capacitor ratios, and extracted coupling moves the gain.
@@ -45,7 +45,7 @@ The plan was reviewed twice before and during the first build. The first round f
    * - DR-7
      - Equation 13 gives a negative C_U at 65 degrees; small C_U buys no phase at the stage's beta; Cgd1 of a wide pair exceeds C_U.
      - high
-     - model/ota_tf.py evaluates equation 5 inside the stage network. On the ota_op bench at tt it finds 65 degrees without C_U and sets C_U at the 2 Cgd1 floor (12.6 fF), which one MIM unit (20.5 fF) covers. The loop bench reads 89 to 100 degrees.
+     - model/ota_tf.py evaluates equation 5 inside the stage network. On the ota_op bench at tt it finds 65 degrees without C_U and sets C_U at the 2 Cgd1 floor (11.6 fF in the run on commit faa3f94), which one MIM unit (20.5 fF) covers. The loop bench reads 90 to 102 degrees.
      - loop bench at every corner. The pz row and the C_U sweep against the loop bench are pending.
    * - DR-8
      - AC decks pinned the CMFB node; phi2 summing nodes float; transients may start from a failed operating point.

@@ -77,6 +77,22 @@ class SettlingTest(unittest.TestCase):
         worst = settling.worst_full_scale(settling.phases(time, signals, VDD))
         self.assertAlmostEqual(worst["t_settle"], 1e-9 * math.log(500), delta=0.02e-9)
 
+    def test_output_at_phi2_edge_in_both_orders(self):
+        period = 100e-9
+        for before in ([0.002, -0.004], [-0.004, 0.002]):
+            time, signals = settle_signals([0.8, -0.8], [1e-9, 1e-9], period)
+            for k, level in enumerate(before):
+                edge = k * period + 20e-9 + 50e-12
+                for index, t in enumerate(time):
+                    if k * period <= t < edge:
+                        signals["vod"][index] = level
+                    elif edge <= t < (k + 1) * period - 1e-9:
+                        final = 0.8 if k == 0 else -0.8
+                        signals["vod"][index] = level + (final - level) * (1 - math.exp(-(t - edge) / 1e-9))
+            records = settling.phases(time, signals, VDD)
+            worst = max(abs(record["vod_at_start"]) for record in records)
+            self.assertAlmostEqual(worst, 0.004, delta=1e-5)
+
     def test_unsettled_phase_fails(self):
         time, signals = settle_signals([0.8, -0.8], [1e-9, 40e-9])
         with self.assertRaises(WaveformError):
@@ -130,6 +146,14 @@ class GainTest(unittest.TestCase):
         time, signals = gain_signals([0.0, 0.1, 0.15], {-1: 0, 0: 0, 1: 0})
         records = gain.levels(time, signals, VDD)
         self.assertEqual({record["d"] for record in records}, {0})
+        names = ["vod", "phi2", "vid", "vref", "dhi", "dlo", "vocm", "vicm", "vcmi"]
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "gain.dat")
+            write_wrdata(path, time, [signals[name] for name in names])
+            result = subprocess.run([sys.executable, "-m", "measure.gain", path], cwd=ROOT,
+                                    capture_output=True, text=True)
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("not all three", result.stderr)
 
 
 class WaveformFileTest(unittest.TestCase):

@@ -17,7 +17,7 @@ vinm ---+        ^ dhi dlo     ^ cal hold               ^ bias        ^ trim[4:0
 
 ## Results
 
-All figures below come from one full sign-off run, `signoff run signoff/ronresidue.toml` called by `.ci/run` on a clean clone, on the circuits of commit e9a2136 (8 cores; the spec check took 381 s and the fault check 31 s). Every figure is from the schematic with junction areas and estimated wire loads; the OTA is not drawn yet, so none is from an extracted layout. Corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 100 C), ss_cold (1.7 V, -20 C) and ff_cold (1.9 V, -20 C), with resistor and capacitor corners as the locked limits give them.
+All figures below come from one full sign-off run, `signoff run signoff/ronresidue.toml` called by `.ci/run` on a clean clone, on the circuits of commit faa3f94 (8 cores; the spec check took 398 s and the fault check 23 s). Every figure is from the schematic with junction areas and estimated wire loads; the OTA is not drawn yet, so none is from an extracted layout. Corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 100 C), ss_cold (1.7 V, -20 C) and ff_cold (1.9 V, -20 C), with resistor and capacitor corners as the locked limits give them.
 
 | Figure | Limit | Worst | Where | Range over corners | Bench |
 |---|---|---|---|---|---|
@@ -26,13 +26,13 @@ All figures below come from one full sign-off run, `signoff run signoff/ronresid
 | OTA gain at +-0.4 V a side | 43 dB min | 45.2 dB | ss_hot | 45.2 to 57.9 dB | ota_ac |
 | Phase margin at the stage's beta | 60 deg min | 90.0 deg | ff_cold | 90.0 to 102.1 deg | loop |
 | CMFB phase margin in phi2 | 45 deg min | 130.4 deg | ss_cold | 130.4 to 164.7 deg | loop |
-| Static gain error over +-0.76 V of output | +-0.7 % | -0.63 % | ss_hot | -0.32 to -0.63 % | gain |
+| Static gain error over +-0.76 V of output | +-0.7 % | -0.61 % | ss_hot | -0.30 to -0.61 % | gain |
 | Offset after trim, 8 mismatch samples | 1.5 mV | 0.59 mV | tt | 0.03 to 0.59 mV | offset |
 | Offset before trim, 8 mismatch samples | reported | 6.3 mV | tt | 1.0 to 6.3 mV | offset |
 | Trim search, reset to done | 40 cycles | 34 cycles | tt | 34 in every sample | offset |
 | Trim range at the OTA input | reported | | | 17.8 to 25.0 mV | trim |
 | Trim step at the OTA input | 1 mV | 0.83 mV | ss_hot | 0.60 to 0.83 mV | trim |
-| Reconstruction error, whole stage at 25 MS/s | 1 LSB | 0.52 LSB | ff_cold | 0.26 to 0.52 LSB (0.42 at tt) | function |
+| Reconstruction error, whole stage at 25 MS/s | 1 LSB | 0.50 LSB | ff_cold | 0.26 to 0.50 LSB (0.38 at tt) | function |
 | Supply power while converting | 1.6 mW | 1.28 mW | tt | | function |
 | Power-up to bias and common modes in band | 1000 ns | 677 ns | ss_cold | 597 to 677 ns | startup |
 | Output at the phi2 edge (design review DR-2) | 5 mV | 4.8 mV | ss_cold | 1.8 to 4.8 mV | settle |
@@ -56,7 +56,7 @@ Still open, and listed in signoff/pending: the OTA layout and its extracted runs
 | stage | circuits/stage.spice | vdd vss vinp vinm voutp voutm vrefp vrefn vcm iref phi1 phi1b phi1e phi1eb phi2 phi2b cal hold round trim0..trim4 dhi dlo cmp |
 | trim logic | rtl/trim_sar.sv, rtl/trim_sar_cosim.sv | clk rst_n cmp, trim[4:0] cal hold round done |
 
-C_U is one MIM unit (20.5 fF). model/ota_tf.py, run on the ota_op bench at tt (`make cu-choice`), finds 65 degrees at the stage's beta without C_U and puts C_U at its floor of 2 Cgd1 (12.6 fF), which one unit covers. The capacitor array then follows from Cd = C_U and Cf = Cs + 2 C_U with Cs = 12 units.
+C_U is one MIM unit (20.5 fF). model/ota_tf.py, run on the ota_op bench at tt (`make cu-choice`), finds 65 degrees at the stage's beta without C_U and puts C_U at its floor of 2 Cgd1 (11.6 fF in the run on commit faa3f94), which one unit covers. The capacitor array then follows from Cd = C_U and Cf = Cs + 2 C_U with Cs = 12 units.
 
 ## Using it
 
