@@ -2,13 +2,14 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/ronresidue.toml
 
-.PHONY: all setup rtl netlists test typical cu-choice offset64 clean
+.PHONY: all setup rtl netlists layout layout-png test typical cu-choice cu-sweep settle-budget offset64 crossings clean
 
-all: rtl netlists
+all: rtl netlists layout
 
 setup:
 	@command -v ngspice >/dev/null || { echo "error: ngspice is not on PATH"; exit 1; }
 	@command -v iverilog >/dev/null || { echo "error: iverilog is not on PATH"; exit 1; }
+	@command -v magic >/dev/null || { echo "error: magic is not on PATH"; exit 1; }
 	@command -v $(SIGNOFF) >/dev/null || { echo "error: signoff is not on PATH"; exit 1; }
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir numpy pytest
 
@@ -28,11 +29,29 @@ netlists: | build
 build:
 	mkdir -p build
 
+# OTA LAYOUT
+# Magic exits without a word when the script stops early, so the GDS is removed first and
+# looked for after.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/ota.gds
+
+build/layout/ota.gds: layout/ota.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s $@ || { echo "error: layout/ota.tcl wrote no GDS, see build/layout/magic.log"; exit 1; }
+
+# LAYOUT PICTURE
+layout-png: build/layout/ota.gds
+	klayout -zz -r layout/ota_png.py
+
 # TESTS
 test: setup all
 	$(PYTHON) -m pytest -q tests
 	@echo "pending (signoff/pending), not met or not built yet:"
 	@sed 's/^/  /' signoff/pending
+	$(SIGNOFF) run signoff/ota.toml
 	$(SIGNOFF) run $(CONFIG)
 
 # STAGE AT TYPICAL
@@ -40,16 +59,37 @@ typical: setup all
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 
 # C_U CHOICE
-# small-signal values from the ota_op bench at tt into the transfer-function model
+# small-signal values from the ota_op bench at tt into the transfer-function model; the bench reads
+# devices by their schematic names, so it runs on the schematic OTA
 cu-choice: setup | build
-	$(SIGNOFF) sim $(CONFIG) ota_op --corner tt --out build/cu_choice
+	$(SIGNOFF) sim $(CONFIG) ota_op --corner tt --schematic -j 1 --out build/cu_choice
 	grep -E '^[a-z0-9_]+ = ' build/cu_choice/spec/ota_op/tt/run.log > build/cu_choice/op.txt
-	$(PYTHON) model/ota_tf.py build/cu_choice/op.txt --cs 245.8e-15 --cnext 660e-15
+	$(PYTHON) model/ota_tf.py build/cu_choice/op.txt --cs 268.8e-15 --cnext 660e-15
+
+# C_U SWEEP
+# loop and settle at each C_U with the array rebalanced, in copies of the tree under build/cu_sweep
+cu-sweep: setup | build
+	SIGNOFF=$(SIGNOFF) $(PYTHON) tools/cu_sweep.py
 
 # LONG OFFSET SWEEP
 offset64: setup all
 	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 64 --out build/offset64_tt
 	$(SIGNOFF) sim $(CONFIG) offset --corner ss_hot --samples 64 --out build/offset64_ss_hot
+
+# SETTLING BUDGET
+# fitted from the settle waveforms of the last sign-off run, one line of figures per corner
+settle-budget:
+	@ls build/signoff/ronresidue/spec/settle/*/settle.dat >/dev/null || { echo "error: no settle waveforms; run make test first"; exit 1; }
+	@for dat in build/signoff/ronresidue/spec/settle/*/settle.dat; do \
+	  corner=$$(basename $$(dirname $$dat)); \
+	  figures=$$($(PYTHON) -m measure.settle_budget $$dat) || exit 1; \
+	  echo "$$corner:" $$figures; \
+	done
+
+# CROSSINGS
+# each block's shortest bench at the crossings of the ranges outside the CI corners
+crossings: setup all
+	SIGNOFF=$(SIGNOFF) tools/crossings.sh
 
 clean:
 	rm -rf build

@@ -14,6 +14,10 @@ ronresidue whole stage at 25 MS/s: reset, trim search through d_cosim, then conv
 .include benches/stage_env.inc
 .include benches/trim_logic.inc
 
+* CORNER RATIO ERROR
+* the stage runs with the corner's Cs/Cf error, so this must follow stage_env.inc: the last .param wins
+.param stage_cratio={cratio}
+
 * LOGIC OUTPUT DRIVERS
 * a standard cell's output resistance into each control pin
 rdrv_round logic_round round 500

@@ -45,8 +45,7 @@ vround round 0 {vdd}
 * STAGE FROM ITS BLOCKS, LOOPS BROKEN BY INJECTION
 * the differential loop opens between the input gates and the C_U pair
 xbias vdd 0 iref vbn vcn vcp vbp vbcm vbtrim vcmi bias
-xota vdd 0 gatep gatem voutp voutm cmfbin vbn vcn vcp vbp vbtrim trim0 trim1 trim2 trim3 trim4 round ota_core
-xcu topp topm voutp voutm ota_cu
+xota vdd 0 gatep gatem topp topm voutp voutm cmfbin vbn vcn vcp vbp vbtrim trim0 trim1 trim2 trim3 trim4 round ota
 xcmfb vdd 0 voutp voutm vcm vbcm cmfbout phi1 phi1b phi2 phi2b cmfb
 xmdac vdd 0 vinp vinm vrefp vrefn vcm vcmi topp topm voutp voutm phi1 phi1b phi1e phi1eb phi2 phi2b
 + dhi dlo cal hold mdac
@@ -107,6 +106,7 @@ ac dec 40 1k 20g
 let vx = v(gatep)-v(gatem)
 let vy = v(topp)-v(topm)
 let tv = -vy/vx
+let beta_array = -vy/(v(voutp)-v(voutm))
 alter vzp acmag=0
 alter vzm acmag=0
 alter izp acmag=0.5
@@ -117,6 +117,15 @@ let iy = i(vzp)-i(vzm)
 let ix = 1 - iy
 let ti = iy/ix
 let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+
+* feedback factor
+* the voltage run's divider leaves out the gate, whose current follows the small error voltage.
+* (Tv + 1)/(Ti + 1) is the gate's admittance over the array's, so it loads the divider with Cgs and
+* Miller Cgd; read at 10 MHz, above the OTA's dominant pole, where the cascode node's gain is flat
+let gate_load = (ac1.tv + 1)/(ti + 1)
+let beta_dm = real(ac1.beta_array/(1 + gate_load))
+meas ac beta find beta_dm at=10meg
+set beta_text = "$&beta"
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 meas ac fc_dm when tdb=0
@@ -130,24 +139,28 @@ set loop_text = "$&loop_db"
 set fc_text = "$&fc_dm_mhz"
 
 * common mode, voltage then current
+* from 10 Hz, because the CMFB loop can cross 0 dB below 1 kHz as well as near 1 MHz; the margin
+* is the smaller of those at its first and last crossing
 alter izp acmag=0
 alter izm acmag=0
 alter vzc acmag=1
-ac dec 40 1k 20g
+ac dec 40 10 20g
 let tvc = -v(cmfbout)/v(cmfbin)
 alter vzc acmag=0
 alter izc acmag=1
-ac dec 40 1k 20g
+ac dec 40 10 20g
 let iyc = i(vzc)
 let ixc = 1 - iyc
 let tic = iyc/ixc
 let tc = (ac3.tvc*tic - 1)/(ac3.tvc + tic + 2)
 let tcdb = db(tc)
 let tcph = 180/pi*cph(tc)
-meas ac fc_cm when tcdb=0
-meas ac ph_cm find tcph at=fc_cm
 let turns = floor(tcph[0]/360 + 0.5)
-let pm_cm = 180 + ph_cm - 360*turns
+meas ac fc_cm_first when tcdb=0 cross=1
+meas ac ph_cm_first find tcph at=fc_cm_first
+meas ac fc_cm_last when tcdb=0 cross=last
+meas ac ph_cm_last find tcph at=fc_cm_last
+let pm_cm = min(180 + ph_cm_first - 360*turns, 180 + ph_cm_last - 360*turns)
 meas ac cm_loop_db find tcdb at=100k
 
 if $cmok
@@ -156,6 +169,7 @@ if $cmok
   echo "loop_gain_db = $loop_text"
   echo "cm_pm_deg = $&pm_cm"
   echo "cm_loop_db = $&cm_loop_db"
+  echo "beta = $beta_text"
 else
   echo "error: common mode out of band"
 end

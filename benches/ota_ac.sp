@@ -1,6 +1,8 @@
 ronresidue OTA open-loop AC, DC loops closed through 1e9 H
 .include circuits/ota.spice
 .include circuits/cmfb.spice
+.include circuits/tgate.spice
+.include circuits/bias.spice
 
 .include benches/ota_env.inc
 

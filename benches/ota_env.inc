@@ -24,7 +24,7 @@ vt4 trim4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 vround round 0 {vdd*round_on}
 
 * OTA AND CMFB
-xota vdd 0 inp inm outp outm cmfb vbn vcn vcp vbp vbtrim trim0 trim1 trim2 trim3 trim4 round ota
+xota vdd 0 inp inm inp inm outp outm cmfb vbn vcn vcp vbp vbtrim trim0 trim1 trim2 trim3 trim4 round ota
 xcmfb vdd 0 outp outm vcm vbcm cmfb phi1 phi1b phi2 phi2b cmfb
 
 * LOADS

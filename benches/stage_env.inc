@@ -29,8 +29,10 @@ rphi2e phi2es phi2e 100
 rphi2eb phi2ebs phi2eb 100
 
 * STAGE
+* nominal capacitor ratio unless a deck sets stage_cratio again after this file
+.param stage_cratio=0
 xdut vdd 0 vinp vinm voutp voutm vrefp vrefn vcm iref phi1 phi1b phi1e phi1eb phi2 phi2b
-+ cal hold round trim0 trim1 trim2 trim3 trim4 dhi dlo cmp stage
++ cal hold round trim0 trim1 trim2 trim3 trim4 dhi dlo cmp stage cratio={stage_cratio}
 rinp vinps vinp 50
 rinm vinms vinm 50
 

@@ -39,8 +39,4 @@ xw4m casm trim4 s4 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=
 * rounding unit goes to ground when released, so done leaves no half unit behind
 xwrm casm rb sr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xwrd vss round sr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* WIRE LOADS
-cwp casp vss 3f
-cwm casm vss 3f
 .ends trimdac

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first build. The first round found DR-1 to DR-9, the second round the cases R2-1 to R2-3. Each finding below gives the failing case, its severity, what we did about it and the test or run that now covers it. Figures quote the bench and corner that produced them. Unless a row says otherwise they come from the sign-off run that ``.ci/run`` made on a clean clone of commit faa3f94; single-corner runs were made with ``signoff sim signoff/ronresidue.toml BENCH --corner C``.
+The plan was reviewed before and during the first build (DR-1 to DR-9, then R2-1 to R2-3), the first build itself (R3-1 to R3-6), and the plan for the drawn OTA (R4-1 to R4-5). Each finding below gives the failing case, its severity, what we did about it and the test or run that now covers it. Figures quote the bench and corner that produced them. Rows DR-1 to R2-3 quote the sign-off run that ``.ci/run`` made on a clean clone of commit faa3f94, and rows R3-1 to R4-5 quote the sign-off run named in the README's results table, on the extracted OTA, unless a row says otherwise. Single-corner runs were made with ``signoff sim signoff/ronresidue.toml BENCH --corner C``.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ The plan was reviewed twice before and during the first build. The first round f
      - A sign-only search truncates, the decision term is twice its budget and the LSB grows as gm falls.
      - high
      - A half-LSB unit is on during the trials and off at done; the reset is released for 4 of 6 cycles of each trial. The trim unit current is set by an input-device replica at the OTA's Vgs, so the LSB follows Id1/gm1: 0.60 to 0.83 mV over the four corners (trim bench), under the 1 mV budget. It does not follow gm1 exactly.
-     - offset rows (8 samples at tt); trim bench at every corner; the logic's testbench has cases one step either side of a code boundary. The 64-sample make target is not run yet (pending).
+     - offset rows (8 samples at tt); trim bench at every corner; the logic's testbench has cases one step either side of a code boundary; ``make offset64`` at tt and ss_hot, recorded in doc/mismatch.md.
    * - DR-6
      - Model and transistors compared at different capacitor ratios, and extracted coupling moves the gain.
      - high
@@ -46,7 +46,7 @@ The plan was reviewed twice before and during the first build. The first round f
      - Equation 13 gives a negative C_U at 65 degrees; small C_U buys no phase at the stage's beta; Cgd1 of a wide pair exceeds C_U.
      - high
      - model/ota_tf.py evaluates equation 5 inside the stage network. On the ota_op bench at tt it finds 65 degrees without C_U and sets C_U at the 2 Cgd1 floor (11.6 fF in the run on commit faa3f94), which one MIM unit (20.5 fF) covers. The loop bench reads 90 to 102 degrees.
-     - loop bench at every corner. The pz row and the C_U sweep against the loop bench are pending.
+     - loop bench at every corner; ``make cu-sweep`` (R3-3). The pz row is pending.
    * - DR-8
      - AC decks pinned the CMFB node; phi2 summing nodes float; transients may start from a failed operating point.
      - high
@@ -70,5 +70,60 @@ The plan was reviewed twice before and during the first build. The first round f
    * - R2-3
      - Settling, DC gain and phase margin can be signed off on the schematic although they are required on the extracted OTA.
      - high
-     - Not built yet: the OTA is not drawn. The rows now print "met on the schematic". When the layout lands, a configuration of kind analog runs settle, ota_ac and loop on the extracted OTA in the stage at every corner to the same limits.
-     - pending as ota_analog_config.
+     - The OTA core, its C_U pair and its trim DAC are drawn in Magic (layout/ota.tcl) as one cell, ota. signoff/ronresidue.toml lists ota with its layout key, so every stage bench runs the extracted OTA. signoff still prints "met on the schematic" there, because the rest of the stage is schematic, and the README says which blocks were extracted. signoff/ota.toml (kind analog) gives the drawn OTA DRC, LVS, extraction and its dc_gain_drawn row at every corner.
+     - settle, ota_ac and loop rows in signoff/ronresidue.toml on the extracted OTA; signoff/ota.toml.
+   * - R3-1
+     - The output stack ran out of gain at fast, hot and low supply: 56.0 dB (ota_ac) and -1.03 % of gain error at ff, 1.7 V, 100 C on the first build, with every CI corner met.
+     - high
+     - ff_hot is a CI corner. The stack was rebudgeted at 1.7 V and 100 C: input pair 80 um lvt at L = 0.3 um (Vdsat near 0.11 V on the 0.17 V left to it), NMOS cascode 240 um at L = 0.8 um, PMOS cascode 215 um at L = 0.5 um, with the bias replicas scaled to the same current densities and finger widths. ff_hot now gives 64.2 dB, 57.2 dB at +-0.4 V a side and -0.59 % of gain error on the extracted OTA. doc/failures/gain-ff-hot.md has the sizings tried.
+     - dc_gain, swing_gain_high, swing_gain_low and gain_error at ff_hot; dc_gain_drawn in signoff/ota.toml.
+   * - R3-2
+     - Start-up did not finish within the 1.2 us run at 1.7 V and 100 C.
+     - high
+     - The run and its bands are unchanged. The first run on the resized OTA failed at tt because the bench ends on a phi2 fall, where the larger cascode gates kick vcn by 7 mV, and the bands were read from that last sample. The final values are now read at the last check, in the phase of every other check (doc/failures/startup-final-sample.md). A larger vbn decoupling capacitor (two 30 um units for one 15 um unit) was tried and slowed the start from 597 to 717 ns at tt, so vbn keeps its 15 um unit. The tail replica loop settles within the run at every corner and crossing.
+     - startup row at all five corners, ff_hot included; the startup bench at tt, 1.7 V, 100 C among the crossings (doc/crossings.md).
+   * - R3-3
+     - One unit of C_U lowers the crossover by 10 to 12 % and buys less than a degree, against a rebalanced array without C_U; the module predicted a crossover 2.2 times the bench's.
+     - high
+     - ``make cu-sweep`` regenerates the array at each C_U (Cf = Cs + 2 C_U, Cd = C_U; Cf = Cs and Cd = 0 at zero) and runs loop and settle at tt and ss_hot. One unit costs 9.4 % of crossover and 0.69 ns of settling at tt (10.8 % and 1.10 ns at ss_hot) and moves the margin by +0.7 and +0.3 degrees. C_U stays at one unit, the smallest that keeps the OTA zero in the left half plane with C_U above 2 Cgd1 at every corner (2 Cgd1 is 16.3 fF at ff_hot, one unit 18.9 fF at low capacitance). The module's agreement with the sweep comes with the stage model; until then its in-stage crossover was 2.2 times the bench's (269 MHz at tt from ``make cu-choice`` against 120 MHz on the loop bench with the extracted OTA).
+     - ``make cu-sweep``, recorded in doc/cu_sweep.md; the model comparison is pending (tf_model).
+   * - R3-4
+     - The settling had a slow component of 1.9 to 2.0 ns at ss_hot against 1.41 ns from the loop's crossover, and each output carried about 0.4 pF more than planned, much of it switch junctions.
+     - high
+     - The fit of the settle waveform (``make settle-budget``, doc/settling.md) gives at ss_hot a start of 1.8 ns, 2.0 ns of slewing at 0.19 V/ns and one constant of 1.86 ns from 10 % down to 0.1 %, against 1/(2 pi fc) = @@ ns from the loop bench there. At tt and ff_hot the fitted constant is within 1 % of the crossover's, and at ss_cold it is @@ slower, so the slow part comes with slow process, not with temperature or swing. The gating drivers were buffered, because the reset gate released about 2 ns after phi2 at ss_hot (doc/failures/reset-driver-slow.md), and the output switches are drawn in fingers with the output on the shared strips, which halves their junction there without changing their size. ss_hot settles in 13.0 ns on the extracted OTA. An ngspice .pz of the closed stage, tried before drawing, did not finish within 5 minutes, so the pole is not named from it (pending stage_pz).
+     - settle_time and reset_output at all five corners on the extracted OTA; ``make settle-budget``.
+   * - R3-5
+     - The corners' capacitor ratio error reached no transistor bench.
+     - medium
+     - The MDAC takes a parameter cratio that widens each Cs unit so that Cs/Cf moves by exactly 1 + cratio (the kit's edge term kept out of the ratio), and the function bench passes the corner's cratio to it. The gain bench stays at cratio = 0.
+     - function row at every corner.
+   * - R3-6
+     - The gain error left 0.09 pp for the layout.
+     - medium
+     - The aim of 0.5 % at the worst corner before drawing was not reached after seven sizings (best -0.59 % at ff_hot on the extracted OTA). The first extraction moved the gain error at tt from -0.36 to +0.53 %: Magic extracts 1.17 fF between the plates of each drawn MIM unit, which only the C_U pair had, and one input gate track ran beside outm (1.74 fF). The array now carries the drawn unit's extracted terms in every group, and a vss track shields the gates from the cascode row (doc/failures/extracted-cu-fringe.md). No output crosses a summing node inside the OTA, and the extracted coupling from either output to either gate is under 0.02 fF.
+     - gain_error on the extracted OTA at every corner; the aim is listed on signoff/pending.
+   * - R4-1
+     - Mending the DC gain at ff_hot need not mend its gain error, which follows about 1/A.
+     - high
+     - Each stack change was judged on the gain and settle benches together. ff_hot gives 64.2 dB and -0.59 %, above the 59.5 dB that 0.7 % needed with the old profile. The 62.5 dB named for the 0.5 % aim is met, but the gain at the swing edges (57.2 dB at +-0.4 V a side) still limits the gain error to -0.59 %.
+     - gain_error and dc_gain at ff_hot.
+   * - R4-2
+     - Two drawn cells would leave the C_U routes out of the simulation.
+     - high
+     - One cell, ota, with the gate nets (inp, inm) and the C_U plates on the summing-node side (cup, cum) as separate labelled ports. The stage joins them and the loop bench injects between them. Only ota is listed, in both configurations.
+     - LVS of ota; the loop, settle and gain benches on the extracted OTA.
+   * - R4-3
+     - The planted C_U fault patched the OTA schematic, which no bench simulates once the OTA is drawn.
+     - high
+     - The circuit fault is now a charge-balance slip in tools/gen_mdac.py (Cf = Cs + C_U), caught by gain_error. The layout fault swaps the labels of the two C_U top plates in layout/ota.tcl, so each output's C_U lands on its own side, and LVS catches it.
+     - faults checks of both configurations.
+   * - R4-4
+     - Lightening the output node pulls against reset_output.
+     - medium
+     - reset_output was run at all five corners after each change. No output switch was resized. Fingering them moved reset_output at ss_cold from 4.27 to 4.42 mV, still under 5 mV. The summing nodes' drift in the non-overlap gap is left as the first build met it (DR-2).
+     - reset_output at every corner.
+   * - R4-5
+     - The first C_U sweep left the array as it was.
+     - medium
+     - Each sweep point regenerates the array with the charge balance exact and prints the loop bench's beta (0.361 without C_U, 0.351 with one unit at tt).
+     - ``make cu-sweep``.

@@ -7,6 +7,7 @@ from measure.waveform import WaveformError, high_intervals, mean_over, read_wrda
 FINAL_WINDOW = 2e-9           # averaged just before phi2 falls
 FINAL_GUARD = 0.5e-9          # kept clear of the falling edge
 FULL_SCALE_MIN = 0.6          # a residue this large counts as a full-scale step
+NAMES = ["vod", "phi2", "vocm", "vicm", "vcmi"]
 
 
 def settle_time(time, signal, start, end, tolerance):
@@ -59,7 +60,7 @@ def main(argv):
         print("usage: python3 -m measure.settling WAVEFORM", file=sys.stderr)
         return 2
     try:
-        time, signals = read_wrdata(argv[1], ["vod", "phi2", "vocm", "vicm", "vcmi"])
+        time, signals = read_wrdata(argv[1], NAMES)
         vdd = max(signals["phi2"])
         records = phases(time, signals, vdd)
         check_common_mode(time, signals, records, 0.9)

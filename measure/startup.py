@@ -5,17 +5,20 @@ from measure.waveform import WaveformError, high_intervals, read_wrdata, value_a
 
 NAMES = ["vdd", "phi2", "vocm", "vicm", "vcmi", "vbn", "vcn", "vcp", "vbp"]
 BIAS = ["vcmi", "vbn", "vcn", "vcp", "vbp"]
-BIAS_BAND = 0.005             # V from the value at the end of the run
+BIAS_BAND = 0.005             # V from the value at the last check
 SETTLE_GUARD = 2e-9           # before phi2 falls, where the common modes are read
 
 
 def ready_time(time, signals):
     """First check time after the last failing one, checks read near the end of every phi2."""
     vdd = signals["vdd"][-1]
-    finals = {name: signals[name][-1] for name in BIAS}
     phases = high_intervals(time, signals["phi2"], vdd / 2)
     if len(phases) < 3:
         raise WaveformError(f"only {len(phases)} whole phi2 phases in the run")
+    # The run may end on a clock edge, whose kick on the cascode biases is no start-up error, so
+    # the final values are read at the last check, in the same phase as every other check.
+    last = phases[-1][1] - SETTLE_GUARD
+    finals = {name: value_at(time, signals[name], last) for name in BIAS}
     checks = []
     for start, end in phases:
         when = end - SETTLE_GUARD

@@ -107,6 +107,17 @@ class StartupTest(unittest.TestCase):
         # the first check after 300 ns is near the end of the phi2 of cycle 7
         self.assertAlmostEqual(startup.ready_time(time, signals), 7 * PERIOD + 37e-9, delta=0.2e-9)
 
+    def test_kick_at_the_last_sample(self):
+        time, signals = self.signals(300e-9)
+        signals["vcn"][-1] += 0.007
+        self.assertAlmostEqual(startup.ready_time(time, signals), 7 * PERIOD + 37e-9, delta=0.2e-9)
+
+    def test_bias_moving_in_the_last_cycle_fails(self):
+        time, signals = self.signals(300e-9)
+        signals["vbn"] = [0.606 if t > 19 * PERIOD + 10e-9 else 0.6 for t in time]
+        with self.assertRaises(WaveformError):
+            startup.ready_time(time, signals)
+
     def test_never_ready_fails(self):
         time, signals = self.signals(10e-6)
         with self.assertRaises(WaveformError):
