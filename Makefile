@@ -72,9 +72,13 @@ cu-sweep: setup | build
 	SIGNOFF=$(SIGNOFF) $(PYTHON) tools/cu_sweep.py
 
 # LONG OFFSET SWEEP
+# both corners run even when the first has a failed sample, and the target fails after them
 offset64: setup all
-	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 64 --out build/offset64_tt
-	$(SIGNOFF) sim $(CONFIG) offset --corner ss_hot --samples 64 --out build/offset64_ss_hot
+	@status=0; \
+	for corner in tt ss_hot; do \
+	  $(SIGNOFF) sim $(CONFIG) offset --corner $$corner --samples 64 --out build/offset64_$$corner || status=1; \
+	done; \
+	exit $$status
 
 # SETTLING BUDGET
 # fitted from the settle waveforms of the last sign-off run, one line of figures per corner
