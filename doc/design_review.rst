@@ -85,12 +85,12 @@ The plan was reviewed before and during the first build (DR-1 to DR-9, then R2-1
    * - R3-3
      - One unit of C_U lowers the crossover by 10 to 12 % and buys less than a degree, against a rebalanced array without C_U; the module predicted a crossover 2.2 times the bench's.
      - high
-     - ``make cu-sweep`` regenerates the array at each C_U (Cf = Cs + 2 C_U, Cd = C_U; Cf = Cs and Cd = 0 at zero) and runs loop and settle at tt and ss_hot. One unit costs 9.4 % of crossover and 0.69 ns of settling at tt (10.8 % and 1.10 ns at ss_hot) and moves the margin by +0.7 and +0.3 degrees. C_U stays at one unit, the smallest that keeps the OTA zero in the left half plane with C_U above 2 Cgd1 at every corner (2 Cgd1 is 16.3 fF at ff_hot, one unit 18.9 fF at low capacitance). The module's agreement with the sweep comes with the stage model; until then its in-stage crossover was 2.2 times the bench's (269 MHz at tt from ``make cu-choice`` against 120 MHz on the loop bench with the extracted OTA).
+     - ``make cu-sweep`` regenerates the array at each C_U (Cf = Cs + 2 C_U, Cd = C_U; Cf = Cs and Cd = 0 at zero) and runs loop and settle at tt and ss_hot. One unit costs 9.4 % of crossover and 0.69 ns of settling at tt (10.8 % and 1.10 ns at ss_hot) and moves the margin by +0.7 and +0.3 degrees. C_U stays at one unit, the smallest that keeps the OTA zero in the left half plane with C_U above 2 Cgd1 at every corner (2 Cgd1 is 16.3 fF at ff_hot, one unit 18.9 fF at low capacitance). The module's agreement with the sweep comes with the stage model; until then its in-stage crossover was 2.2 times the bench's (269 MHz at tt from ``make cu-choice`` against 125 MHz on the loop bench with the extracted OTA).
      - ``make cu-sweep``, recorded in doc/cu_sweep.md; the model comparison is pending (tf_model).
    * - R3-4
      - The settling had a slow component of 1.9 to 2.0 ns at ss_hot against 1.41 ns from the loop's crossover, and each output carried about 0.4 pF more than planned, much of it switch junctions.
      - high
-     - The fit of the settle waveform (``make settle-budget``, doc/settling.md) gives at ss_hot a start of 1.8 ns, 2.0 ns of slewing at 0.19 V/ns and one constant of 1.86 ns from 10 % down to 0.1 %, against 1/(2 pi fc) = @@ ns from the loop bench there. At tt and ff_hot the fitted constant is within 1 % of the crossover's, and at ss_cold it is @@ slower, so the slow part comes with slow process, not with temperature or swing. The gating drivers were buffered, because the reset gate released about 2 ns after phi2 at ss_hot (doc/failures/reset-driver-slow.md), and the output switches are drawn in fingers with the output on the shared strips, which halves their junction there without changing their size. ss_hot settles in 13.0 ns on the extracted OTA. An ngspice .pz of the closed stage, tried before drawing, did not finish within 5 minutes, so the pole is not named from it (pending stage_pz).
+     - The fit of the settle waveform (``make settle-budget``, doc/settling.md) gives at ss_hot a start of 1.8 ns, 2.0 ns of slewing at 0.19 V/ns and one constant of 1.86 ns from 10 % down to 0.1 %, against 1/(2 pi fc) = 1.48 ns from the loop bench's 108 MHz there. At tt, ff_cold and ff_hot the fitted constant is within 10 % of the crossover's, and at ss_cold it is 68 % slower (1.56 against 0.93 ns), so the slow part comes with slow process, not with temperature or swing. The gating drivers were buffered, because the reset gate released about 2 ns after phi2 at ss_hot (doc/failures/reset-driver-slow.md), and the output switches are drawn in fingers with the output on the shared strips, which halves their junction there without changing their size (the loop crossover at tt rose from 120.0 to 124.7 MHz, and ss_hot went from 13.32 to 13.00 ns). ss_hot settles in 13.0 ns on the extracted OTA, which meets the 13 ns aim with no margin. An ngspice .pz of the closed stage did not finish, within 5 minutes on the schematic before drawing nor within 30 minutes on the loop bench's network with the extracted OTA at ss_hot (poles only), so the pole is not named from it (pending stage_pz).
      - settle_time and reset_output at all five corners on the extracted OTA; ``make settle-budget``.
    * - R3-5
      - The corners' capacitor ratio error reached no transistor bench.

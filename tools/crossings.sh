@@ -1,6 +1,4 @@
 #!/usr/bin/env bash
-# Runs each block's shortest bench once at every corner of tools/crossings.toml and prints each
-# row's line; a run that gives no figure prints its log's last lines.
 set -uo pipefail
 cd "$(dirname "$0")/.."
 
@@ -11,6 +9,7 @@ OUT=build/crossings
 PARALLEL=${PARALLEL:-2}
 mkdir -p "$OUT"
 
+# RUNS
 for bench in $BENCHES; do
   for corner in $CORNERS; do
     echo "$bench $corner"
@@ -19,6 +18,8 @@ done | xargs -P "$PARALLEL" -L 1 sh -c \
   '"$0" sim tools/crossings.toml "$1" --corner "$2" -j 1 --out "'"$OUT"'/$1_$2" > "'"$OUT"'/$1_$2.log" 2>&1' \
   "$SIGNOFF"
 
+# SUMMARY
+# a run that gives no figure prints its log's last lines, and it or a missed row fails the script
 status=0
 for bench in $BENCHES; do
   for corner in $CORNERS; do
@@ -30,7 +31,7 @@ for bench in $BENCHES; do
       tail -n 3 "$log" | sed 's/^/    /'
       status=1
     fi
-    grep -q '^row .*missed' "$log" && status=1
+    grep -q '^row .*, \(missed\|not measured\)' "$log" && status=1
   done
 done
 exit $status

@@ -17,29 +17,40 @@ vinm ---+        ^ dhi dlo     ^ cal hold               ^ bias        ^ trim[4:0
 
 ## Results
 
-All figures below come from one full sign-off run, `signoff run signoff/ronresidue.toml` called by `.ci/run` on a clean clone, on the circuits of commit faa3f94 (8 cores; the spec check took 398 s and the fault check 23 s). Every figure is from the schematic with junction areas and estimated wire loads; the OTA is not drawn yet, so none is from an extracted layout. Corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 100 C), ss_cold (1.7 V, -20 C) and ff_cold (1.9 V, -20 C), with resistor and capacitor corners as the locked limits give them.
+All figures below come from one sign-off run, `make test` called by `.ci/run` on a clean clone of commit 24e40d7 with an empty HOME: 821 s of wall time on 8 cores (the stage's spec check took 730 s and its fault check 66 s, and signoff/ota.toml under half a minute). Corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 100 C), ss_cold (1.7 V, -20 C), ff_cold (1.9 V, -20 C) and ff_hot (1.7 V, 100 C), with resistor and capacitor corners as the locked limits give them.
 
-| Figure | Limit | Worst | Where | Range over corners | Bench |
-|---|---|---|---|---|---|
-| Settling of a 0.8 V step to 0.2 % | 16 ns | 14.1 ns | ss_hot | 9.3 to 14.1 ns | settle |
-| OTA DC gain | 57 dB min | 60.8 dB | ss_hot | 60.8 to 64.5 dB | ota_ac |
-| OTA gain at +-0.4 V a side | 43 dB min | 45.2 dB | ss_hot | 45.2 to 57.9 dB | ota_ac |
-| Phase margin at the stage's beta | 60 deg min | 90.0 deg | ff_cold | 90.0 to 102.1 deg | loop |
-| CMFB phase margin in phi2 | 45 deg min | 130.4 deg | ss_cold | 130.4 to 164.7 deg | loop |
-| Static gain error over +-0.76 V of output | +-0.7 % | -0.61 % | ss_hot | -0.30 to -0.61 % | gain |
-| Offset after trim, 8 mismatch samples | 1.5 mV | 0.59 mV | tt | 0.03 to 0.59 mV | offset |
-| Offset before trim, 8 mismatch samples | reported | 6.3 mV | tt | 1.0 to 6.3 mV | offset |
-| Trim search, reset to done | 40 cycles | 34 cycles | tt | 34 in every sample | offset |
-| Trim range at the OTA input | reported | | | 17.8 to 25.0 mV | trim |
-| Trim step at the OTA input | 1 mV | 0.83 mV | ss_hot | 0.60 to 0.83 mV | trim |
-| Reconstruction error, whole stage at 25 MS/s | 1 LSB | 0.50 LSB | ff_cold | 0.26 to 0.50 LSB (0.38 at tt) | function |
-| Supply power while converting | 1.6 mW | 1.28 mW | tt | | function |
-| Power-up to bias and common modes in band | 1000 ns | 677 ns | ss_cold | 597 to 677 ns | startup |
-| Output at the phi2 edge (design review DR-2) | 5 mV | 4.8 mV | ss_cold | 1.8 to 4.8 mV | settle |
+The OTA column says which OTA the bench held. "extracted" is the Magic extraction of layout/ota.tcl (capacitance, no wire resistance), which holds the input quad, cascodes, loads, tail, trim DAC and the C_U pair. The bias, CMFB, capacitor array, switches, sub-ADC and comparators are schematics with junction areas and estimated wire loads in every run, which is why signoff prints "on the schematic" for the stage's rows.
 
-The function bench resets the stage, runs the trim search through d_cosim with the stage's own comparator, and then converts eleven levels across full scale, near both thresholds and at zero, into a second MDAC and sub-ADC clocked by phi2e. The offset rows take 8 fixed-seed mismatch samples at tt.
+| Figure | Limit | Worst | Where | Range over corners | Bench | OTA |
+|---|---|---|---|---|---|---|
+| Settling of a 0.8 V step to 0.2 % | 16 ns | 13.0 ns | ss_hot | 8.3 to 13.0 ns | settle | extracted |
+| OTA DC gain | 57 dB min | 64.2 dB | ff_hot | 64.2 to 70.7 dB | ota_ac | extracted |
+| OTA DC gain, signoff/ota.toml | 57 dB min | 64.2 dB | ff_hot | 64.2 to 70.7 dB | ota_ac | extracted |
+| OTA gain at +-0.4 V a side | 43 dB min | 50.2 dB | ss_hot | 50.2 to 65.2 dB | ota_ac | extracted |
+| Phase margin at the stage's beta | 60 deg min | 81.9 deg | ff_cold | 81.9 to 91.2 deg | loop | extracted |
+| Loop crossover | reported | 106.9 MHz | ff_hot | 106.9 to 171.8 MHz | loop | extracted |
+| CMFB phase margin in phi2 | 45 deg min | 130.5 deg | ss_cold | 130.5 to 165.3 deg | loop | extracted |
+| Static gain error over +-0.76 V of output | +-0.7 % | -0.59 % | ff_hot | -0.20 to -0.59 % | gain | extracted |
+| Offset after trim, 8 mismatch samples | 1.5 mV | 0.49 mV | tt | 0.01 to 0.49 mV | offset | extracted |
+| Offset before trim, 8 mismatch samples | reported | 5.4 mV | tt | 0.26 to 5.4 mV | offset | extracted |
+| Trim search, reset to done | 40 cycles | 34 cycles | tt | 34 in every sample | offset | extracted |
+| Trim range at the OTA input | reported | | | 16.6 to 25.0 mV | trim | extracted |
+| Trim step at the OTA input | 1 mV | 0.81 mV | ff_hot | 0.54 to 0.81 mV | trim | extracted |
+| Reconstruction error, whole stage at 25 MS/s | 1 LSB | 0.47 LSB | ff_hot | 0.17 to 0.47 LSB (0.28 at tt) | function | extracted |
+| Supply power while converting | 1.6 mW | 1.27 mW | tt | | function | extracted |
+| Power-up to bias and common modes in band | 1000 ns | 637 ns | ss_cold | 517 to 637 ns | startup | extracted |
+| Output at the phi2 edge (design review DR-2) | 5 mV | 4.4 mV | ss_cold | 1.6 to 4.4 mV | settle | extracted |
+| Comparator offset, mean +-3 sigma of 16 samples | +-30 mV | -24.8 mV | tt | -24.8 to +24.3 mV | comparator_offset | none |
+| Switch R_on, 0.4 to 1.4 V | 500 ohm | 447 ohm | ss_cold | 137 to 447 ohm | switch | none |
+| Comparator decision at 10 mV | 1 ns | 0.74 ns | ss_hot | 0.42 to 0.74 ns | comparator | none |
+| Drawn OTA: DRC, LVS | clean, matched | | | | signoff/ota.toml | drawn |
+| Drawn OTA area | reported | 10230 um2 | | | signoff/ota.toml | drawn |
 
-Still open, and listed in signoff/pending: the OTA layout and its extracted runs, the pz check of the transfer-function model, the stage model with its gain comparison and SFDR, the trim logic's own bench and flow, the datasheet, and the longer sweeps. `make test` prints that list before the sign-off run, and the sign-off run prints the rows among them with their reasons.
+The function bench resets the stage, runs the trim search through d_cosim with the stage's own comparator, and then converts eleven levels across full scale, near both thresholds and at zero, into a second MDAC and sub-ADC clocked by phi2e, with the corner's capacitor ratio error on the array. The offset rows take 8 fixed-seed mismatch samples at tt. The comparator offset row does not include the shift that the kickback into the threshold ladder adds in the sub-ADC.
+
+Longer runs outside CI, each with its record: the C_U sweep (doc/cu_sweep.md), the settling budget (doc/settling.md), the block benches at six crossings of the ranges, all rows met (doc/crossings.md), and the 64-sample offset sweep at tt and ss_hot (doc/mismatch.md).
+
+Still open, and listed in signoff/pending: the pz check of the transfer-function model, the stage model with its gain comparison and SFDR, the trim logic's own bench and flow, the datasheet, the 0.5 % gain-error aim, the OTA's unity-gain frequency against the plan, the closed-stage .pz, and the output common mode under mismatch. `make test` prints that list before the sign-off runs, and the sign-off run prints the rows among them with their reasons.
 
 ## Blocks
 
@@ -49,7 +60,7 @@ Still open, and listed in signoff/pending: the OTA layout and its extracted runs
 | trim DAC | circuits/trimdac.spice | vdd vss casp casm vbtrim trim0..trim4 round |
 | CMFB | circuits/cmfb.spice | vdd vss outp outm vcm vbcm cmfb phi1 phi1b phi2 phi2b |
 | bias generator | circuits/bias.spice | vdd vss iref vbn vcn vcp vbp vbcm vbtrim vcmi |
-| MDAC | circuits/mdac.spice (from tools/gen_mdac.py) | vdd vss vinp vinm vrefp vrefn vcm vcmi topp topm outp outm phi1 phi1b phi1e phi1eb phi2 phi2b dhi dlo cal hold |
+| MDAC | circuits/mdac.spice (from tools/gen_mdac.py) | vdd vss vinp vinm vrefp vrefn vcm vcmi topp topm outp outm phi1 phi1b phi1e phi1eb phi2 phi2b dhi dlo cal hold (parameter cratio) |
 | switch | circuits/tgate.spice | a b en enb vdd vss (parameters wn wp nfn nfp) |
 | comparator | circuits/strongarm.spice | vdd vss inp inm refp refm clk q qb |
 | sub-ADC | circuits/subadc.spice | vdd vss vinp vinm vrefp vrefn outp outm phi1e phi2 cal dhi dlo cmp |
@@ -60,7 +71,13 @@ The gate nets (inp, inm) and the summing-node plates of C_U (cup, cum) are separ
 
 ## C_U
 
-C_U is one MIM unit (22.4 fF at tt). The C_U sweep (`make cu-sweep`, doc/cu_sweep.md) regenerates the array at each point so that Cd = C_U and Cf = Cs + 2 C_U hold exactly, and runs the loop and settle benches at tt and ss_hot. As measured there, each unit of C_U lowers the loop crossover by about 9 % and lengthens the settling by about 0.7 ns at tt and 1.0 ns at ss_hot, and raises the phase margin by less than a degree. At this feedback factor C_U therefore buys no settling. We keep the smallest C_U that holds the OTA's own zero, gm1/(C_U - Cgd1), in the left half plane with margin: C_U must be at least 2 Cgd1, and 2 Cgd1 reaches 16.3 fF at ff_hot on the ota_op bench, against 18.9 fF for one unit at the low capacitor corner. Cs is 12 units, so Cf is 14 units and Cd one.
+C_U is one MIM unit (22.4 fF at tt). The C_U sweep (`make cu-sweep`, doc/cu_sweep.md) regenerates the array at each point so that Cd = C_U and Cf = Cs + 2 C_U hold exactly, and runs the loop and settle benches at tt and ss_hot. As measured there, each unit of C_U lowers the loop crossover by 9 to 11 % and lengthens the settling by 0.7 ns at tt and 1.1 ns at ss_hot, and raises the phase margin by less than a degree. At this feedback factor C_U therefore buys no settling. We keep the smallest C_U that holds the OTA's own zero, gm1/(C_U - Cgd1), in the left half plane with margin: C_U must be at least 2 Cgd1, and 2 Cgd1 reaches 16.3 fF at ff_hot on the ota_op bench, against 18.9 fF for one unit at the low capacitor corner. Cs is 12 units, so Cf is 14 units and Cd one.
+
+## Layout
+
+![Drawn OTA](doc/ota_layout.png)
+
+layout/ota.tcl places the kit's device generators in Magic and wires them into one cell, ota (10230 um2). From the bottom: the tail, the input pair as two rows of a common-centroid quad (ABBA over BAAB, four units a side, dummies at both ends), the NMOS cascodes, the PMOS cascodes and the loads, each interdigitated between the two sides. The trim DAC sits to the right at the height of the cascode nodes. The outputs run up their own metal3 spines to the two mirrored C_U units at the top, away from the gate tracks, and no output crosses a summing node. Every port is labelled on metal.
 
 ## Using it
 
