@@ -20,7 +20,7 @@ xm1r vbn vcmi ntail vss sky130_fd_pr__nfet_01v8_lvt w=6.4 l=0.3 ad=1.856 as=1.85
 xnt ntail vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * NMOS CASCODE BIAS
-* cascode replica over 16.5 kohm puts the input drains near 0.33 V
+* cascode replica over 17.5 kohm puts the input drains near 0.34 V
 xp3 vcn pref vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xm3r vcn vcn ncas vss sky130_fd_pr__nfet_01v8 w=21 l=0.8 ad=6.09 as=6.09 pd=42.58 ps=42.58
 xrc ncas vss vss sky130_fd_pr__res_high_po w=0.69 l=36

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before and during the first build (DR-1 to DR-9, then R2-1 to R2-3), the first build itself (R3-1 to R3-6), and the plan for the drawn OTA (R4-1 to R4-5). Each finding below gives the failing case, its severity, what we did about it and the test or run that now covers it. Figures quote the bench and corner that produced them. Rows DR-1 to R2-3 quote the sign-off run that ``.ci/run`` made on a clean clone of commit faa3f94, and rows R3-1 to R4-5 quote the sign-off run named in the README's results table, on the extracted OTA, unless a row says otherwise. Single-corner runs were made with ``signoff sim signoff/ronresidue.toml BENCH --corner C``.
+The plan was reviewed before and during the first build (DR-1 to DR-9, then R2-1 to R2-3), the first build itself (R3-1 to R3-6), and the plan for the drawn OTA (R4-1 to R4-5). Each finding below gives the failing case, its severity, what we did about it and the test or run that now covers it. Figures quote the bench and corner that produced them. Rows DR-1 to R2-3 quote the sign-off run that ``.ci/run`` made on a clean clone of commit faa3f94, and rows R3-1 to R4-5 quote the sign-off run named in the README's results table, on the extracted OTA, unless a row says otherwise. A figure for an earlier state of the design (the first of a "from ... to" pair, or a variant that was tried and dropped) comes from a single-corner run of that bench on the working tree at that step, made with ``signoff sim signoff/ronresidue.toml BENCH --corner C``.
 
 .. list-table::
    :header-rows: 1
