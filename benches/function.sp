@@ -52,7 +52,7 @@ vinm vinms 0 pwl(0 0.9 {tconv-15n} 0.9 {tconv-14.9n} 1.29 {tconv+1*period-15n} 1
 + {tconv+9*period-15n} 0.795 {tconv+9*period-14.9n} 0.65 {tconv+10*period-15n} 0.65
 + {tconv+10*period-14.9n} 0.51)
 
-.save v(xdut.vbcm) v(voutp) v(voutm) v(phi2) v(phi2e) v(vinp) v(vinm) v(vrefp) v(vrefn) v(dhi) v(dlo)
+.save v(xdut.cmfb) v(voutp) v(voutm) v(phi2) v(phi2e) v(vinp) v(vinm) v(vrefp) v(vrefn) v(dhi) v(dlo)
 + v(done) v(rst_n) v(phi1) v(xdut.topp) v(xdut.topm) v(xdut.vcmi) i(vdd) v(vdd)
 
 .control

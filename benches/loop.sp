@@ -44,9 +44,9 @@ vround round 0 {vdd}
 
 * STAGE FROM ITS BLOCKS, LOOPS BROKEN BY INJECTION
 * the differential loop opens between the input gates and the C_U pair
-xbias vdd 0 iref vbn vcn vcp vbp vbcm vbtrim vcmi bias
+xbias vdd 0 iref vbn vcn vcp vbp vbtrim vcmi bias
 xota vdd 0 gatep gatem topp topm voutp voutm cmfbin vbn vcn vcp vbp vbtrim trim0 trim1 trim2 trim3 trim4 round ota
-xcmfb vdd 0 voutp voutm vcm vbcm cmfbout phi1 phi1b phi2 phi2b cmfb
+xcmfb vdd 0 voutp voutm vcm vbn vcp cmfbout phi1 phi1b phi2 phi2b cmfb
 xmdac vdd 0 vinp vinm vrefp vrefn vcm vcmi topp topm voutp voutm phi1 phi1b phi1e phi1eb phi2 phi2b
 + dhi dlo cal hold mdac
 xsubadc vdd 0 vinp vinm vrefp vrefn voutp voutm phi1e phi2 cal sdhi sdlo cmp subadc
@@ -84,10 +84,11 @@ efbp nfbp 0 value={v(voutp) + v(vcmi) - 0.9}
 efbm nfbm 0 value={v(voutm) + v(vcmi) - 0.9}
 rfbp nfbp topm 1g
 rfbm nfbm topp 1g
-ecmp ncmp 0 value={v(voutp) - 0.9 + v(vbcm)}
-ecmm ncmm 0 value={v(voutm) - 0.9 + v(vbcm)}
-rcmp ncmp cmfbout 1g
-rcmm ncmm cmfbout 1g
+* the CMFB sense capacitors hold no voltage. At 100 C about 7 pA of switch junction leakage flows
+* through this resistor, so the output common mode reads 6 mV high here; the refresh holds it in the
+* stage
+ecms ncms 0 value={(v(voutp) + v(voutm))/2}
+rcms ncms xcmfb.sense 1g
 
 .control
 set num_threads=1

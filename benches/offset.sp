@@ -42,7 +42,7 @@ rrst rsts rst_n 100
 vinp vinps 0 0.9
 vinm vinms 0 0.9
 
-.save v(xdut.vbcm) v(voutp) v(voutm) v(phi2e) v(phi1) v(done) v(rst_n) v(dhi) v(dlo) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+.save v(xdut.cmfb) v(voutp) v(voutm) v(phi2e) v(phi1) v(done) v(rst_n) v(dhi) v(dlo) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 + v(xdut.topp) v(xdut.topm) v(xdut.vcmi)
 
 .control

@@ -4,7 +4,7 @@ iref vdd iref 20u
 riref vdd iref 10meg
 vcm vcmsrc 0 0.9
 rvcm vcmsrc vcm 25
-xbias vdd 0 iref vbn vcn vcp vbp vbcm vbtrim vcmi bias
+xbias vdd 0 iref vbn vcn vcp vbp vbtrim vcmi bias
 
 * CLOCKS HELD IN PHI2
 vphi1 phi1 0 0
@@ -25,7 +25,7 @@ vround round 0 {vdd*round_on}
 
 * OTA AND CMFB
 xota vdd 0 inp inm inp inm outp outm cmfb vbn vcn vcp vbp vbtrim trim0 trim1 trim2 trim3 trim4 round ota
-xcmfb vdd 0 outp outm vcm vbcm cmfb phi1 phi1b phi2 phi2b cmfb
+xcmfb vdd 0 outp outm vcm vbn vcp cmfb phi1 phi1b phi2 phi2b cmfb
 
 * LOADS
 * next stage (Cs + Cf + Cd) and Cf in series with the summing node, per side
@@ -44,11 +44,11 @@ vacm acm 0 dc 0 ac -0.5
 cacp acp inp 1
 cacm acm inm 1
 
-* CMFB SENSE CAPS AT DC
-* each floating cap gets a resistor in series with what it holds in phi2 (VCM - VBCM). 1 Gohm
-* rather than 1 Tohm, because ngspice's gmin of 1e-12 S on every junction would set the node.
-ecmp ncmp outp value={v(vbcm) - v(vcm)}
-ecmm ncmm outm value={v(vbcm) - v(vcm)}
-rcmp ncmp cmfb 1e9
-rcmm ncmm cmfb 1e9
+* CMFB SENSE NODE AT DC
+* the sense node floats behind its capacitors, which hold no voltage in phi2, so it gets a resistor
+* to the output common mode. 1 Gohm rather than 1 Tohm, because ngspice's gmin of 1e-12 S on every
+* junction would set the node. At 100 C the switch junctions leak about 7 pA through it, so the
+* output common mode reads 6 mV high here.
+ecms ncms 0 value={(v(outp) + v(outm))/2}
+rcms ncms xcmfb.sense 1e9
 

@@ -31,7 +31,7 @@ vt2 trim2 0 0
 vt3 trim3 0 0
 vt4 trim4 0 {vdd}
 
-.save v(xdut.vbcm) v(voutp) v(voutm) v(phi2) v(xdut.topp) v(xdut.topm) v(xdut.vcmi)
+.save v(xdut.cmfb) v(voutp) v(voutm) v(phi2) v(xdut.topp) v(xdut.topm) v(xdut.vcmi)
 
 .control
 set num_threads=1

@@ -52,7 +52,7 @@ rlom loutm vcm 200
 xlsub vddl 0 voutp voutm vrefp vrefn loutp loutm phi2e phi1 zero ldhi ldlo lcmp subadc
 
 * STARTING STATE
-* the CMFB node floats behind its sense capacitors, so it gets 1 Gohm to what they hold
-* (VBCM with the outputs at VCM); 200 us against a run of 2 us
-ecmfb ncmfb 0 value={v(xdut.vbcm) + (v(voutp) + v(voutm))/2 - v(vcm)}
-rcmfb ncmfb xdut.cmfb 1g
+* the CMFB sense node floats behind its capacitors, which hold no voltage, so it gets 1 Gohm to
+* the output common mode; 200 us against a run of 2 us
+ecmfb ncmfb 0 value={(v(voutp) + v(voutm))/2}
+rcmfb ncmfb xdut.xcmfb.sense 1g

@@ -71,13 +71,13 @@ rlom loutm vcm 200
 xlsub vdd 0 voutp voutm vrefp vrefn loutp loutm phi2e phi1 zero ldhi ldlo lcmp subadc
 
 .save v(vdd) v(voutp) v(voutm) v(phi2) v(xdut.topp) v(xdut.topm) v(xdut.vcmi) v(xdut.vbn)
-+ v(xdut.vcn) v(xdut.vcp) v(xdut.vbp)
++ v(xdut.vcn) v(xdut.vcp) v(xdut.vbp) v(xdut.cmfb)
 
 .control
 set num_threads=1
 tran 20p 1200n 0 100p uic
 let vocm = (v(voutp)+v(voutm))/2
 let vicm = (v(xdut.topp)+v(xdut.topm))/2
-wrdata startup.dat v(vdd) v(phi2) vocm vicm v(xdut.vcmi) v(xdut.vbn) v(xdut.vcn) v(xdut.vcp) v(xdut.vbp)
+wrdata startup.dat v(vdd) v(phi2) vocm vicm v(xdut.vcmi) v(xdut.vbn) v(xdut.vcn) v(xdut.vcp) v(xdut.vbp) v(xdut.cmfb)
 .endc
 .end

@@ -1,4 +1,4 @@
-.subckt bias vdd vss iref vbn vcn vcp vbp vbcm vbtrim vcmi
+.subckt bias vdd vss iref vbn vcn vcp vbp vbtrim vcmi
 
 * REFERENCE MIRROR
 * 20 uA in, every branch below runs at 20 uA
@@ -37,12 +37,6 @@ xm7r p7 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=0.5 nf=2 ad=3.045 as=3.045 pd
 xm5r vbp vcp p7 vdd sky130_fd_pr__pfet_01v8 w=18.6 l=0.5 ad=5.394 as=5.394 pd=37.78 ps=37.78
 xn4 vbp iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* CMFB REFERENCE
-* a separate replica so that CMFB switching does not kick vbp
-xm7c p7c vbcm vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=0.5 nf=2 ad=3.045 as=3.045 pd=22.16 ps=22.16
-xm5c vbcm vcp p7c vdd sky130_fd_pr__pfet_01v8 w=18.6 l=0.5 ad=5.394 as=5.394 pd=37.78 ps=37.78
-xn5 vbcm iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
 * TRIM DAC BIAS
 * an input-device replica at the OTA's Vgs sets the trim unit, so the unit follows the input pair's
 * current; thirteen 1 um fingers, so a trim unit finger carries 1/13 of it (1.5 uA)
@@ -56,7 +50,6 @@ xdbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xdcn vcn vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xdcp vdd vcp sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xdbp vdd vbp sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-xdbc vdd vbcm sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * WIRE LOADS
 cwbn vbn vss 20f

@@ -77,6 +77,9 @@ def offset_main(path):
         if any(record["d"] != 0 for record in records):
             raise WaveformError("a zero-input conversion did not decide d = 0")
         code = sum(2 ** bit for bit in range(5) if value_at(time, signals[f"trim{bit}"], time[-1]) > half)
+        last = records[-1]["instant"]
+        output_cm = value_at(time, signals["vocm"], last)
+        summing_cm = value_at(time, signals["vicm"], last) - value_at(time, signals["vcmi"], last)
     except WaveformError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -86,6 +89,8 @@ def offset_main(path):
     print(f"offset_mv = {max(abs(record['vres']) for record in records) / 2 * 1e3:.4f}")
     print(f"trim_cycles = {cycles}")
     print(f"trim_code = {code}")
+    print(f"vocm_v = {output_cm:.4f}")
+    print(f"vicm_offset_mv = {summing_cm * 1e3:+.2f}")
     return 0
 
 

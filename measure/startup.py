@@ -3,8 +3,8 @@ import sys
 
 from measure.waveform import WaveformError, high_intervals, read_wrdata, value_at
 
-NAMES = ["vdd", "phi2", "vocm", "vicm", "vcmi", "vbn", "vcn", "vcp", "vbp"]
-BIAS = ["vcmi", "vbn", "vcn", "vcp", "vbp"]
+NAMES = ["vdd", "phi2", "vocm", "vicm", "vcmi", "vbn", "vcn", "vcp", "vbp", "vcmfb"]
+BIAS = ["vcmi", "vbn", "vcn", "vcp", "vbp", "vcmfb"]
 BIAS_BAND = 0.005             # V from the value at the last check
 SETTLE_GUARD = 2e-9           # before phi2 falls, where the common modes are read
 

@@ -1,3 +1,5 @@
+import contextlib
+import io
 import os
 import sys
 import tempfile
@@ -92,6 +94,35 @@ class ConversionTest(unittest.TestCase):
         self.assertEqual(conversion.main(["conversion", path]), 1)
 
 
+class OffsetTest(unittest.TestCase):
+    def run_offset(self, vocm, vicm):
+        time, signals = stage_run([0.0, 0.0, 0.0], {}, offset=1e-3)
+        n = len(time)
+        signals["vocm"] = [vocm] * n
+        signals["vicm"] = [vicm] * n
+        for bit in range(5):
+            signals[f"trim{bit}"] = [VDD if bit == 4 else 0.0] * n
+        path = os.path.join(tempfile.mkdtemp(), "offset.dat")
+        write_wrdata(path, time, [signals[name] for name in conversion.OFFSET_NAMES])
+        output = io.StringIO()
+        with contextlib.redirect_stdout(output):
+            status = conversion.main(["conversion", "--offset", path])
+        return status, output.getvalue()
+
+    def test_common_modes_printed(self):
+        status, text = self.run_offset(0.912, 0.793)
+        self.assertEqual(status, 0)
+        self.assertIn("offset_mv = 1.0000", text)
+        self.assertIn("trim_code = 16", text)
+        self.assertIn("vocm_v = 0.9120", text)
+        self.assertIn("vicm_offset_mv = -7.00", text)
+
+    def test_summing_nodes_out_of_band_fail(self):
+        status, text = self.run_offset(0.9, 0.775)
+        self.assertEqual(status, 1)
+        self.assertNotIn("offset_mv", text)
+
+
 class StartupTest(unittest.TestCase):
     def signals(self, ready_at):
         cycles = 20
@@ -100,7 +131,8 @@ class StartupTest(unittest.TestCase):
         n = len(time)
         vocm = [0.9 if t > ready_at else 0.5 for t in time]
         return time, {"vdd": [VDD] * n, "phi2": phi2, "vocm": vocm, "vicm": [0.8] * n, "vcmi": [0.8] * n,
-                      "vbn": [0.6] * n, "vcn": [1.0] * n, "vcp": [0.4] * n, "vbp": [0.6] * n}
+                      "vbn": [0.6] * n, "vcn": [1.0] * n, "vcp": [0.4] * n, "vbp": [0.6] * n,
+                "vcmfb": [0.7] * n}
 
     def test_known_ready_time(self):
         time, signals = self.signals(300e-9)
@@ -115,6 +147,12 @@ class StartupTest(unittest.TestCase):
     def test_bias_moving_in_the_last_cycle_fails(self):
         time, signals = self.signals(300e-9)
         signals["vbn"] = [0.606 if t > 19 * PERIOD + 10e-9 else 0.6 for t in time]
+        with self.assertRaises(WaveformError):
+            startup.ready_time(time, signals)
+
+    def test_cmfb_amplifier_moving_in_the_last_cycle_fails(self):
+        time, signals = self.signals(300e-9)
+        signals["vcmfb"] = [0.694 if t > 19 * PERIOD + 10e-9 else 0.7 for t in time]
         with self.assertRaises(WaveformError):
             startup.ready_time(time, signals)
 
