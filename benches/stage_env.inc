@@ -53,6 +53,8 @@ xlsub vddl 0 voutp voutm vrefp vrefn loutp loutm phi2e phi1 zero ldhi ldlo lcmp 
 
 * STARTING STATE
 * the CMFB sense node floats behind its capacitors, which hold no voltage, so it gets 1 Gohm to
-* the output common mode; 200 us against a run of 2 us
+* the output common mode; the load gates are held in phi1, so they get 1 Gohm to the amplifier's
+* parked output; 200 us against a run of 2 us
 ecmfb ncmfb 0 value={(v(voutp) + v(voutm))/2}
 rcmfb ncmfb xdut.xcmfb.sense 1g
+rcmfbg xdut.cmfb xdut.xcmfb.amir 1g

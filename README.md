@@ -58,8 +58,8 @@ Still open, and listed in signoff/pending: the pz check of the transfer-function
 |---|---|---|
 | OTA with C_U and trim DAC | circuits/ota.spice, drawn in layout/ota.tcl | vdd vss inp inm cup cum outp outm cmfb vbn vcn vcp vbp vbtrim trim0..trim4 round |
 | trim DAC | circuits/trimdac.spice | vdd vss casp casm vbtrim trim0..trim4 round |
-| CMFB | circuits/cmfb.spice | vdd vss outp outm vcm vbcm cmfb phi1 phi1b phi2 phi2b |
-| bias generator | circuits/bias.spice | vdd vss iref vbn vcn vcp vbp vbcm vbtrim vcmi |
+| CMFB | circuits/cmfb.spice | vdd vss outp outm vcm vbn vcp cmfb phi1 phi1b phi2 phi2b |
+| bias generator | circuits/bias.spice | vdd vss iref vbn vcn vcp vbp vbtrim vcmi |
 | MDAC | circuits/mdac.spice (from tools/gen_mdac.py) | vdd vss vinp vinm vrefp vrefn vcm vcmi topp topm outp outm phi1 phi1b phi1e phi1eb phi2 phi2b dhi dlo cal hold (parameter cratio) |
 | switch | circuits/tgate.spice | a b en enb vdd vss (parameters wn wp nfn nfp) |
 | comparator | circuits/strongarm.spice | vdd vss inp inm refp refm clk q qb |
