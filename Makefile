@@ -72,10 +72,12 @@ cu-sweep: setup | build
 	SIGNOFF=$(SIGNOFF) $(PYTHON) tools/cu_sweep.py
 
 # LONG OFFSET SWEEP
-# both corners run even when the first has a failed sample, and the target fails after them
+# every corner runs even when one has a failed sample, and the target fails after them;
+# OFFSET64_CORNERS=tt runs one corner
+OFFSET64_CORNERS ?= tt ss_hot
 offset64: setup all
 	@status=0; \
-	for corner in tt ss_hot; do \
+	for corner in $(OFFSET64_CORNERS); do \
 	  $(SIGNOFF) sim $(CONFIG) offset --corner $$corner --samples 64 --out build/offset64_$$corner || status=1; \
 	done; \
 	exit $$status
