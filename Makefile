@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/ronresidue.toml
 
-.PHONY: all setup rtl netlists layout layout-png test typical cu-choice cu-sweep settle-budget offset64 crossings clean
+.PHONY: all setup rtl netlists layout layout-png test typical cu-choice cu-sweep settle-budget offset64 crossings nyquist clean
 
 all: rtl netlists layout
 
@@ -94,6 +94,28 @@ settle-budget:
 # each block's shortest bench at the crossings of the ranges outside the CI corners
 crossings: setup all
 	SIGNOFF=$(SIGNOFF) tools/crossings.sh
+
+# NEAR-NYQUIST RECORD
+# tools/nyquist.toml adds the bench to the stage's configuration, so it stays out of CI; the whole
+# log goes to build/nyquist.log and a corner without its three figures fails the target
+NYQUIST_CORNERS := tt ss_hot ff_hot
+
+nyquist: setup all
+	@status=0; \
+	$(SIGNOFF) sim tools/nyquist.toml nyquist --corner $$(echo $(NYQUIST_CORNERS) | tr ' ' ,) -j 3 \
+	  --out build/nyquist > build/nyquist.log 2>&1 || status=1; \
+	printf '%-8s %9s %9s %12s\n' corner sfdr_db hd3_dbc aperture_ns; \
+	for corner in $(NYQUIST_CORNERS); do \
+	  log=build/nyquist/spec/nyquist/$$corner/run.log; \
+	  figures=$$(for name in sfdr_db hd3_dbc aperture_ns; do \
+	    sed -n "s/^$$name = \([-+0-9.e]*\)$$/\1/p" $$log 2>/dev/null | tail -n 1; done); \
+	  if [ $$(echo $$figures | wc -w) -eq 3 ]; then \
+	    printf '%-8s %9s %9s %12s\n' $$corner $$figures; \
+	  else \
+	    echo "$$corner: no figure, see $$log"; status=1; \
+	  fi; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build
