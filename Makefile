@@ -97,16 +97,17 @@ crossings: setup all
 
 # NEAR-NYQUIST RECORD
 # tools/nyquist.toml adds the bench to the stage's configuration, so it stays out of CI; the whole
-# log goes to build/nyquist.log and a corner without its three figures fails the target
+# log goes to build/nyquist.log, the figures come from each corner's post.log, and a corner without
+# its three figures fails the target
 NYQUIST_CORNERS := tt ss_hot ff_hot
 
 nyquist: setup all
-	@status=0; \
+	@rm -rf build/nyquist; status=0; \
 	$(SIGNOFF) sim tools/nyquist.toml nyquist --corner $$(echo $(NYQUIST_CORNERS) | tr ' ' ,) -j 3 \
 	  --out build/nyquist > build/nyquist.log 2>&1 || status=1; \
 	printf '%-8s %9s %9s %12s\n' corner sfdr_db hd3_dbc aperture_ns; \
 	for corner in $(NYQUIST_CORNERS); do \
-	  log=build/nyquist/spec/nyquist/$$corner/run.log; \
+	  log=build/nyquist/spec/nyquist/$$corner/post.log; \
 	  figures=$$(for name in sfdr_db hd3_dbc aperture_ns; do \
 	    sed -n "s/^$$name = \([-+0-9.e]*\)$$/\1/p" $$log 2>/dev/null | tail -n 1; done); \
 	  if [ $$(echo $$figures | wc -w) -eq 3 ]; then \
