@@ -57,6 +57,12 @@ def tg(name, a, b, en, wn, wp, nfn=1, nfp=1):
     return f"x{name} {a} {b} {en} {en}b vdd vss tgate wn={wn:g} wp={wp:g}{fingers}"
 
 
+def dummy(name, node, wn, wp):
+    """Shorted half-size lvt pair on the enables of opposite sense, for the channel charge of a switch."""
+    return [mos(f"x{name}n", node, "samp_enb", node, "vss", "nfet_01v8_lvt", wn),
+            mos(f"x{name}p", node, "samp_en", node, "vdd", "pfet_01v8_lvt", wp, 0.35)]
+
+
 def caps(prefix, top, bottom, count, unit=UNIT):
     lines = [f"x{prefix}{i} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 {unit}" for i in range(count)]
     if count:
@@ -89,8 +95,13 @@ def main(cu_units=CU_UNITS):
     out += inv("gcal", "calb", "cal")
     out += nor2("gtop", "top_enb", "phi1e", "cal")
     out += inv("gtopi", "top_en", "top_enb", 1, 2)
-    out += nor2("gsmp", "samp_enb", "phi1", "cal")
-    out += inv("gsmpi", "samp_en", "samp_enb", 1, 2)
+    w("* samp_enb drives 112 um of sampling PMOS and samp_en 56 um of dummy PMOS, so each has its own")
+    w("* inverter. The inverter ahead of them keeps the bottom plates opening 0.8 to 1.2 ns after phi1e,")
+    w("* 0.5 ns after the top plates and over 1 ns before phi2")
+    out += nor2("gsmp", "samp_raw", "phi1", "cal")
+    out += inv("gsmpd", "samp_dly", "samp_raw")
+    out += inv("gsmpb", "samp_enb", "samp_dly", 2, 4)
+    out += inv("gsmpi", "samp_en", "samp_enb", 2, 4)
     w("* the feedback and reset switches carry 160 and 240 um of PMOS gate, so each enable gets its own")
     w("* inverter pair; driven straight from the gates they opened 2 ns after phi2 at ss_hot")
     out += nor2("gamp", "amp_raw", "phi2b", "cal")
@@ -129,10 +140,17 @@ def main(cu_units=CU_UNITS):
         w(f"* SWITCHES, {side.upper()} SIDE")
         w("* top plate and sampling switches sized for 0.1 % in 18 ns with the 50 ohm source")
         w(tg(f"top{side}", top, "vcmi", "top_en", 8, 16))
-        w("* sampling gates at a quarter of the default width, about 4 x 447 ohm at ss_cold: into Cs or Cf")
-        w("* (0.3 pF) a 0.5 ns time constant; the narrower gates moved the ff_cold gain error -0.68 to -0.61 %")
-        w(tg(f"ins{side}", f"bs{side}", vin, "samp_en", 2, 10))
-        w(tg(f"inf{side}", f"bf{side}", vin, "samp_en", 2, 10))
+        w("* sampling gates sized for the third harmonic near Nyquist. R_on into Cs or Cf is a delay that")
+        w("* follows the input level, and the differential sample sees R_on(0.9 V + u) + R_on(0.9 V - u).")
+        w("* Over u up to 0.39 V at ss_hot that sum varies by 970 ohm at 2/10 um and by 277 ohm at 4/28 um,")
+        w("* the PMOS carrying the top of the range where the lvt nfet is off")
+        w(tg(f"ins{side}", f"bs{side}", vin, "samp_en", 4, 28))
+        w(tg(f"inf{side}", f"bf{side}", vin, "samp_en", 4, 28))
+        w("* half-size dummies take up the channel charge that each gate leaves on its bottom plate. That")
+        w("* charge follows the input and moves the floating summing nodes before phi2: without them the")
+        w("* 4/28 um gates left 10.9 mV at the phi2 edge at ss_cold")
+        out += dummy(f"dms{side}", f"bs{side}", 2, 14)
+        out += dummy(f"dmf{side}", f"bf{side}", 2, 14)
         w("* feedback switch is in the loop, so it is the widest. Its fingers put the output on the shared")
         w("* strips, which halves the output's junction")
         w(tg(f"fb{side}", vout, f"bf{side}", "amp_en", 16, 80, 2, 8))
