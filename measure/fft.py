@@ -23,7 +23,7 @@ def fitted_cycles(samples, tone_bin, orders=7):
     """Cycles in the record from a sine fit with free frequency, started at the tone's bin.
 
     The fit carries the harmonics up to the given order. Without them HD3 of -40 dBc moved the
-    fitted frequency of 23 cycles in 48 by 1e-3 cycles, which reads as a record that is not coherent.
+    fitted frequency of 23 cycles in 48 by about 1e-3 cycles, which reads as a record that is not coherent.
     """
     length = len(samples)
     index = numpy.arange(length)

@@ -19,6 +19,8 @@ vinm ---+        ^ dhi dlo     ^ cal hold               ^ bias        ^ trim[4:0
 
 All figures below come from one sign-off run, `make test` called by `.ci/run` on a clean clone of commit 24e40d7 with an empty HOME: 821 s of wall time on 8 cores (the stage's spec check took 730 s and its fault check 66 s, and signoff/ota.toml under half a minute). Corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 100 C), ss_cold (1.7 V, -20 C), ff_cold (1.9 V, -20 C) and ff_hot (1.7 V, 100 C), with resistor and capacitor corners as the locked limits give them.
 
+The sampling gates were widened after that run, for the third harmonic near Nyquist. doc/nyquist.md gives the settle, gain and function figures since the change, and the table waits for the next full sign-off run.
+
 The OTA column says which OTA the bench held. "extracted" is the Magic extraction of layout/ota.tcl (capacitance, no wire resistance), which holds the input quad, cascodes, loads, tail, trim DAC and the C_U pair. The bias, CMFB, capacitor array, switches, sub-ADC and comparators are schematics with junction areas and estimated wire loads in every run, which is why signoff prints "on the schematic" for the stage's rows.
 
 | Figure | Limit | Worst | Where | Range over corners | Bench | OTA |
@@ -48,9 +50,9 @@ The OTA column says which OTA the bench held. "extracted" is the Magic extractio
 
 The function bench resets the stage, runs the trim search through d_cosim with the stage's own comparator, and then converts eleven levels across full scale, near both thresholds and at zero, into a second MDAC and sub-ADC clocked by phi2e, with the corner's capacitor ratio error on the array. The offset rows take 8 fixed-seed mismatch samples at tt. The comparator offset row does not include the shift that the kickback into the threshold ladder adds in the sub-ADC.
 
-Longer runs outside CI, each with its record: the C_U sweep (doc/cu_sweep.md), the settling budget (doc/settling.md), the block benches at six crossings of the ranges, all rows met (doc/crossings.md), and the 64-sample offset sweep at tt and ss_hot (doc/mismatch.md).
+Longer runs outside CI, each with its record: the C_U sweep (doc/cu_sweep.md), the settling budget (doc/settling.md), the block benches at six crossings of the ranges, all rows met (doc/crossings.md), the 64-sample offset sweep at tt and ss_hot (doc/mismatch.md), and the near-Nyquist record of a coherent 12 MHz sine through the whole stage at tt, ss_hot and ff_hot (doc/nyquist.md).
 
-Still open, and listed in signoff/pending: the pz check of the transfer-function model, the stage model with its gain comparison and SFDR, the trim logic's own bench and flow, the datasheet, the 0.5 % gain-error aim, the OTA's unity-gain frequency against the plan, the closed-stage .pz, and the output common mode under mismatch. `make test` prints that list before the sign-off runs, and the sign-off run prints the rows among them with their reasons.
+Still open, and listed in signoff/pending: the pz check of the transfer-function model, the stage model with its gain comparison and SFDR, the trim logic's own bench and flow, the datasheet, the 0.5 % gain-error aim, the OTA's unity-gain frequency against the plan, the closed-stage .pz, the output common mode under mismatch, and HD3 near Nyquist at ss_cold. `make test` prints that list before the sign-off runs, and the sign-off run prints the rows among them with their reasons.
 
 ## Blocks
 
@@ -86,7 +88,7 @@ Two commands do the whole set-up on a fresh machine and build everything from so
 - `make typical` runs the whole stage at typical (the function bench) and prints its results.
 - `make test` runs the tests: the measurement-code and model tests, the trim logic's Icarus testbench and d_cosim smoke test, and then `signoff run` on both configurations, signoff/ota.toml (the drawn OTA: DRC, LVS, extraction and its DC gain) and signoff/ronresidue.toml (the stage). `.ci/run` installs what they need and calls it.
 
-Longer runs are make targets, recorded in doc/ with their results: `make cu-sweep` (doc/cu_sweep.md), `make offset64` (doc/mismatch.md), `make crossings` (doc/crossings.md) and `make settle-budget` (doc/settling.md, from the settle waveforms of the last `make test`). `make layout-png` draws doc/ota_layout.png from the GDS.
+Longer runs are make targets, recorded in doc/ with their results: `make cu-sweep` (doc/cu_sweep.md), `make offset64` (doc/mismatch.md), `make crossings` (doc/crossings.md), `make nyquist` (doc/nyquist.md) and `make settle-budget` (doc/settling.md, from the settle waveforms of the last `make test`). `make layout-png` draws doc/ota_layout.png from the GDS.
 
 The project needs these tools on PATH: ngspice 45 (with d_cosim and Icarus support), Icarus Verilog, Magic, Netgen and KLayout with the sky130A kit under PDK_ROOT, Python 3 with numpy and pytest, and `signoff`, the sign-off command that judges every bench against the locked limits. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that fails is on the pending list.
 
