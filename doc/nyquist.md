@@ -21,7 +21,7 @@ The aperture delay comes from the phase of the tone. The reconstructed samples, 
 
 ## Results
 
-The aim is HD3 at -54 dBc or better at tt, ss_hot and ff_hot. The final run is `make nyquist` on commit FINAL, with the sampling gates at 4/28 um and a 2/14 um dummy pair on every bottom plate. HD3 is the largest spur at every corner.
+The aim is HD3 at -54 dBc or better at tt, ss_hot and ff_hot. The final run is `make nyquist` on commit fa2aa5d (its circuit is that of 0480be1), with the sampling gates at 4/28 um and a 2/14 um dummy pair on every bottom plate. HD3 is the largest spur at every corner.
 
 | Corner | SFDR | HD3 | HD2 | SNDR | Aperture delay |
 |---|---|---|---|---|---|
