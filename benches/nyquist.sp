@@ -41,7 +41,7 @@ rrst rsts rst_n 100
 vinp vinps 0 sin(0.9 {amplitude} {fin} {tconv-15n} 0 0)
 vinm vinms 0 sin(0.9 {-amplitude} {fin} {tconv-15n} 0 0)
 
-.save v(xdut.vbcm) v(voutp) v(voutm) v(phi2) v(phi2e) v(vinp) v(vinm) v(vrefp) v(vrefn) v(dhi) v(dlo)
+.save v(xdut.cmfb) v(voutp) v(voutm) v(phi2) v(phi2e) v(vinp) v(vinm) v(vrefp) v(vrefn) v(dhi) v(dlo)
 + v(done) v(rst_n) v(phi1) v(phi1e) v(xdut.topp) v(xdut.topm) v(xdut.vcmi) v(vdd)
 
 .control
