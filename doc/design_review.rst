@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before and during the first build (DR-1 to DR-9, then R2-1 to R2-3), the first build itself (R3-1 to R3-6), and the plan for the drawn OTA (R4-1 to R4-5). Each finding below gives the failing case, its severity, what we did about it and the test or run that now covers it. Figures quote the bench and corner that produced them. Rows DR-1 to R2-3 quote the sign-off run that ``.ci/run`` made on a clean clone of commit faa3f94, and rows R3-1 to R4-5 quote the sign-off run named in the README's results table, on the extracted OTA, unless a row says otherwise. A figure for an earlier state of the design (the first of a "from ... to" pair, or a variant that was tried and dropped) comes from a single-corner run of that bench on the working tree at that step, made with ``signoff sim signoff/ronresidue.toml BENCH --corner C``.
+The plan was reviewed before and during the first build (DR-1 to DR-9, then R2-1 to R2-3), the first build itself (R3-1 to R3-6), the plan for the drawn OTA (R4-1 to R4-5), the drawn core (R5-1 to R5-4) and the plan for the stage model, the transfer-function check and the trim logic's own bench and flow (R6-1 to R6-5). Each finding below gives the failing case, its severity, what we did about it and the test or run that now covers it. Figures quote the bench and corner that produced them. Rows DR-1 to R2-3 quote the sign-off run that ``.ci/run`` made on a clean clone of commit faa3f94, and rows R3-1 to R6-5 quote the sign-off run named in the README's results table, on the extracted OTA, unless a row says otherwise. A figure for an earlier state of the design (the first of a "from ... to" pair, or a variant that was tried and dropped) comes from a single-corner run of that bench on the working tree at that step, made with ``signoff sim signoff/ronresidue.toml BENCH --corner C``.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +127,48 @@ The plan was reviewed before and during the first build (DR-1 to DR-9, then R2-1
      - medium
      - Each sweep point regenerates the array with the charge balance exact and prints the loop bench's beta (0.361 without C_U, 0.351 with one unit at tt).
      - ``make cu-sweep``.
+   * - R5-1
+     - The passive CMFB had no loop gain in phi2: its return ratio at 100 kHz was +1.0 dB at tt and -5.9 dB at ff_hot, and over 64 mismatch samples the output common mode spread from 0.855 to 0.935 V, with one sample out of the offset bench's band at tt and ss_hot.
+     - high
+     - An error amplifier behind the switched-capacitor sense. The sense capacitors and refresh capacitors now sense the output common mode with no level shift onto one 8/2 um gate, and a five-transistor amplifier (10 uA, gain about 50) compares it with VCM and drives the load gates in phi2, holding them on a 1 pF capacitor in phi1. Its cascoded PMOS mirror replicates the OTA load, so its parked output is where the load gates need it. A 10 kohm resistor in series with the capacitor puts a zero near 16 MHz. The OTA, and so its layout, is unchanged. Return ratio 39.6 to 50.4 dB at 100 kHz and 57.6 to 73.3 degrees at the single crossover. doc/failures has the four steps (passive CMFB, sense-node kick, crossover, offset integrated in phi1).
+     - loop bench: project row cm_loop_gain (20 dB at every corner) and cm_phase_margin; startup, which now holds the CMFB amplifier's output in its bias band; the offset bench at tt and ss_hot with 16 samples and ``make offset64`` at tt, recorded in doc/mismatch.md with the output common mode of every sample.
+   * - R5-2
+     - The gain error had 0.04 pp of margin under mismatch at ff_hot (-0.544 to -0.656 % over 8 samples).
+     - medium
+     - R5-1 holds the output common mode. The row is met, but the wider sampling gates of R5-3 cost about 0.045 pp at ff_hot (nominal -0.575 to -0.620 %), so the worst of 8 samples is -0.677 %, 0.023 pp inside the limit. The 0.5 % aim stays open.
+     - project row gain_error_mismatch: the gain bench at ff_hot with 8 samples, every sample within 0.7 %.
+   * - R5-3
+     - Near Nyquist the sampling gates (2/10 um) made HD3 of -55.0 dBc at tt, -57.1 at ff_hot and -46.9 dBc at ss_hot, because their level-dependent R_on is a level-dependent delay.
+     - medium
+     - The sampling gates are 4/28 um, which cuts the spread of R_on(0.9 V + u) + R_on(0.9 V - u) at ss_hot from 970 to 277 ohm. A half-size dummy pair on every bottom plate takes up the channel charge that the wider gates left there, which had raised the output at the phi2 edge to 10.9 mV at ss_cold (doc/failures/sampling-gates-phi2-edge.md). HD3 now meets -54 dBc at tt, ss_hot and ff_hot (doc/nyquist.md). At ss_cold, outside the record's corners, it is -46.8 dBc, which stays open (nyquist_ss_cold). The fitted aperture delay is within 0.3 ns of the phi1e edge at the record's corners. It was not found at 0.6 to 1.07 ns after the edge.
+     - ``make nyquist`` (coherent 12.0 MHz sine, tt, ss_hot, ff_hot) with measure/fft.py and its tests; reset_output and settle_time at every corner.
+   * - R5-4
+     - The model's inputs can't be read by device name from the extracted OTA.
+     - medium
+     - Not built yet. The pz and model benches will measure what they need by simulation on the netlist they are handed, or say beside their rows that they ran the schematic.
+     - tf_model and model_gain_error, pending with the stage model.
+   * - R6-1
+     - A model that counts capacitor units reads the finite-gain error about 25 % low.
+     - high
+     - Not built yet. The model bench will list mdac among its cells, measure beta on that netlist in phi2 and take A(v) at the gain bench's levels.
+     - model_gain_error, pending with the stage model.
+   * - R6-2
+     - The pz bench has no time bound, and a fit seeded from the module returns the module.
+     - high
+     - Not built yet. Poles and zeros will run as separate .pz runs under a time-out, with an .ac fit to 100 GHz from starting values of its own as the fallback.
+     - tf_model, pending.
+   * - R6-3
+     - Neither the CMFB's share of the load nor its sense capacitance can reach 20 dB of return ratio, because the tail in triode at ff_hot pulls on the output common mode through Cf and C_U.
+     - high
+     - The tail was left as it is: a single-device sweep at 500 uA and ff, 100 C gave 300 uS of output conductance for a 1000/1 um tail at 0.15 V and 150 uS at 0.2 V, and a cascoded tail has no headroom under a 0.5 V output. The gain that the tail takes away is given back by the amplifier of R5-1, whose small input gate also keeps the refresh fast (40 fF of refresh against about 0.2 pF on the sense node), so start-up did not slow (637 ns worst, as before).
+     - cm_loop_gain and cm_phase_margin at every corner, with startup, reset_output, settle_time and gain_error run after each change.
+   * - R6-4
+     - The trim decision has about 0.4 ns of real timing that the flow can't see.
+     - medium
+     - Not built yet. cmp's input delay in the SDC will come from the subadc bench's measured phi2-fall-to-cmp delay.
+     - flow_setup, pending with the logic flow.
+   * - R6-5
+     - A planted fault can't be caught through the model's rows as written.
+     - high
+     - Not built yet. The model bench will print its own gain error under a project row, and the fault will be a slip that the model reads through its block runs.
+     - fault_model_figure, pending.

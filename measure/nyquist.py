@@ -6,7 +6,7 @@ import sys
 import numpy
 
 from measure.conversion import falling_edges, trim_cycles
-from measure.fft import SpectrumError, analyse
+from measure.fft import SpectrumError, analyse, report
 from measure.waveform import WaveformError, check_common_mode, read_wrdata, value_at
 
 NAMES = ["vod", "phi2", "phi2e", "vid", "vref", "dhi", "dlo", "done", "rst_n", "phi1", "phi1e", "vocm",
@@ -92,14 +92,8 @@ def main(argv):
     for entry in entries:
         print(f"sample: phi1e {entry['edge'] * 1e9:.3f} ns, d {entry['d']:+d}, residue {entry['vres']:+.5f} V, "
               f"input {entry['estimate']:+.5f} V")
-    print(f"tone_bin = {figures['tone_bin']}")
-    print(f"amplitude_v = {figures['amplitude']:.5f}")
-    print(f"spur_bin = {figures['spur_bin']}")
-    print(f"sfdr_db = {figures['sfdr_db']:.2f}")
-    print(f"hd3_dbc = {figures['hd3_dbc']:.2f}")
-    print(f"hd2_dbc = {figures['hd2_dbc']:.2f}")
-    print(f"sndr_db = {figures['sndr_db']:.2f}")
-    print(f"enob = {figures['enob']:.3f}")
+    for line in report(figures):
+        print(line)
     print(f"aperture_ns = {delay * 1e9:.4f}")
     return 0
 

@@ -75,6 +75,17 @@ The gate nets (inp, inm) and the summing-node plates of C_U (cup, cum) are separ
 
 C_U is one MIM unit (22.4 fF at tt). The C_U sweep (`make cu-sweep`, doc/cu_sweep.md) regenerates the array at each point so that Cd = C_U and Cf = Cs + 2 C_U hold exactly, and runs the loop and settle benches at tt and ss_hot. As measured there, each unit of C_U lowers the loop crossover by 9 to 11 % and lengthens the settling by 0.7 ns at tt and 1.1 ns at ss_hot, and raises the phase margin by less than a degree. At this feedback factor C_U therefore buys no settling. We keep the smallest C_U that holds the OTA's own zero, gm1/(C_U - Cgd1), in the left half plane with margin: C_U must be at least 2 Cgd1, and 2 Cgd1 reaches 16.3 fF at ff_hot on the ota_op bench, against 18.9 fF for one unit at the low capacitor corner. Cs is 12 units, so Cf is 14 units and Cd one.
 
+## Common-mode loop
+
+In phi2 the summing nodes follow the output common mode through Cf and C_U, and the input pair turns that into tail current. The tail runs at the edge of saturation (0.12 to 0.13 V of Vds for 500 uA), so this path loads the output common mode with 0.7 to 1.4 mS, and a passive switched-capacitor CMFB driving the load gates had a return ratio near 0 dB. The CMFB therefore keeps the switched-capacitor sense and adds gain behind it:
+
+- Two MIM units a side sense the outputs onto one node. A refresh unit a side, emptied at VCM in phi1, keeps that node at the output common mode with no level shift.
+- A five-transistor amplifier (8/2 um lvt pair, 10 uA from vbn) compares the sense node with VCM. Its cascoded PMOS mirror is a replica of the OTA load at the same current density, so with no error its output sits where the load gates need it.
+- The amplifier drives the gates of the two 57 um load devices in phi2 only, and a 1 pF capacitor holds them in phi1. The output reset hides the common mode in phi1, and an amplifier driving through it would integrate its own offset.
+- 10 kohm in series with that capacitor puts a zero near 16 MHz, below the loop's crossover.
+
+The return ratio at 100 kHz in phi2 is 39.6 to 50.4 dB over the corners, with one crossover and 57.6 degrees of margin at the worst corner (loop bench). Every CMFB switch is a minimum 0.42/0.42 um gate, because the sense node carries only about 0.2 pF and a larger PMOS half kicked it by 60 mV.
+
 ## Layout
 
 ![Drawn OTA](doc/ota_layout.png)

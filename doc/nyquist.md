@@ -21,13 +21,15 @@ The aperture delay comes from the phase of the tone. The reconstructed samples, 
 
 ## Results
 
-The aim is HD3 at -54 dBc or better at tt, ss_hot and ff_hot. The final run is `make nyquist` on commit fa2aa5d (its circuit is that of 0480be1), with the sampling gates at 4/28 um and a 2/14 um dummy pair on every bottom plate. HD3 is the largest spur at every corner.
+The aim is HD3 at -54 dBc or better at tt, ss_hot and ff_hot. The final run is `make nyquist` on commit a055f3f, with the sampling gates at 4/28 um, a 2/14 um dummy pair on every bottom plate and the CMFB with its error amplifier. HD3 is the largest spur at every corner.
 
 | Corner | SFDR | HD3 | HD2 | SNDR | Aperture delay |
 |---|---|---|---|---|---|
-| tt | 60.88 dB | -60.88 dBc | -104.46 dBc | 60.69 dB | -0.013 ns |
-| ss_hot | 55.89 dB | -55.89 dBc | -111.25 dBc | 55.68 dB | -0.263 ns |
-| ff_hot | 60.76 dB | -60.76 dBc | -98.88 dBc | 59.36 dB | +0.062 ns |
+| tt | 60.96 dB | -60.96 dBc | -89.06 dBc | 60.74 dB | -0.013 ns |
+| ss_hot | 55.92 dB | -55.92 dBc | -90.83 dBc | 55.72 dB | -0.263 ns |
+| ff_hot | 60.77 dB | -60.77 dBc | -88.66 dBc | 59.39 dB | +0.062 ns |
+
+The same command on commit fa2aa5d, with the same gates and the passive CMFB, gave HD3 within 0.1 dB of these figures and HD2 of -98.9 to -111.3 dBc.
 
 The same command on commit b74cb16, with the former 2/10 um gates, gave these figures:
 
@@ -37,11 +39,11 @@ The same command on commit b74cb16, with the former 2/10 um gates, gave these fi
 | ss_hot | 46.90 dB | -46.90 dBc | -104.25 dBc | 46.63 dB | -0.564 ns |
 | ff_hot | 57.21 dB | -57.21 dBc | -99.32 dBc | 56.57 dB | -0.075 ns |
 
-ss_cold is not among the record's corners, although the budget asks for HD3 at -54 dBc at every corner. The same bench at ss_cold (`signoff sim tools/nyquist.toml nyquist --corner ss_cold`) gave HD3 of -38.35 dBc with the 2/10 um gates and -46.76 dBc with the final gates, HD3 again the largest spur, with aperture delays of -0.73 ns and -0.38 ns. There the lvt nfet is nearly off near 0.9 V, and the spread of R_on below is three times that at ss_hot. By the spread, the aim at ss_cold needs about twice the final gate width again. That width was not tried, because the gain error at ff_hot is already 0.07 points from its limit, so ss_cold remains open.
+ss_cold is not among the record's corners, although the budget asks for HD3 at -54 dBc at every corner. The same bench at ss_cold (`signoff sim tools/nyquist.toml nyquist --corner ss_cold`) gave HD3 of -38.35 dBc with the 2/10 um gates (b74cb16) and -46.76 dBc with the final gates (fa2aa5d), HD3 again the largest spur, with aperture delays of -0.73 ns and -0.38 ns. There the lvt nfet is nearly off near 0.9 V, and the spread of R_on below is three times that at ss_hot. By the spread, the aim at ss_cold needs about twice the final gate width again. That width was not tried, because the worst mismatch sample of the gain error at ff_hot is already 0.023 points from its limit, so ss_cold remains open with two of its three attempts used.
 
 ## Sampling gates
 
-A DC sweep of the transmission gate (the switch bench's method, 1 mV across the gate from 0.45 to 1.35 V) gives the spread of R_on(0.9 V + u) + R_on(0.9 V - u) over u from 0 to 0.39 V. Between corners, HD3 with the 2/10 um gates moved as 20 log of this spread within about 1 dB. The 4/28 um gates gained 9.0 dB at ss_hot against 10.9 dB from the spread.
+A DC sweep of the transmission gate (the switch bench's method, 1 mV across the gate from 0.45 to 1.35 V, run in a scratch copy of the switch bench that is not part of the project) gives the spread of R_on(0.9 V + u) + R_on(0.9 V - u) over u from 0 to 0.39 V. Between corners, HD3 with the 2/10 um gates moved as 20 log of this spread within about 1 dB. The 4/28 um gates gained 9.0 dB at ss_hot against 10.9 dB from the spread.
 
 | Corner | 2/10 um | 4/28 um |
 |---|---|---|
@@ -74,7 +76,7 @@ The other benches, each at the corners shown, with the 2/10 um gates (b74cb16) a
 | | | ss_hot | not run | 0.30 LSB |
 | | | ff_hot | 0.47 LSB | 0.56 LSB |
 
-The settle, gain and function figures are from `signoff sim signoff/ronresidue.toml BENCH` at the corners shown. Note that the wider gates cost 0.04 to 0.09 points of gain error, which leaves 0.07 points at ff_hot, and up to 1.0 ns of settling at ff_hot.
+The settle, gain and function figures are from `signoff sim signoff/ronresidue.toml BENCH` at the corners shown. Note that the wider gates cost 0.04 to 0.09 points of gain error, which left 0.07 points at ff_hot, and up to 1.0 ns of settling at ff_hot. With the CMFB amplifier added, the sign-off run of the README gives -0.620 % at ff_hot and -0.677 % in the worst of 8 mismatch samples there.
 
 ## Aperture delay
 
