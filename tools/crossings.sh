@@ -15,7 +15,7 @@ for bench in $BENCHES; do
     echo "$bench $corner"
   done
 done | xargs -P "$PARALLEL" -L 1 sh -c \
-  '"$0" sim tools/crossings.toml "$1" --corner "$2" -j 1 --out "'"$OUT"'/$1_$2" > "'"$OUT"'/$1_$2.log" 2>&1' \
+  '"$0" sim tools/crossings.toml "$1" --corner "$2" --samples 0 -j 1 --out "'"$OUT"'/$1_$2" > "'"$OUT"'/$1_$2.log" 2>&1' \
   "$SIGNOFF"
 
 # SUMMARY

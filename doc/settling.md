@@ -7,14 +7,16 @@ The settle bench alternates full-scale residues, and measure/settle_budget.py fi
 - linear: the time constant fitted to the error between 10 % and 1 % of the step.
 - tail: the time constant fitted between 1 % and 0.1 % of the step. The final value is read 0.5 to 2.5 ns before phi2 falls, so a slow tail reads a few percent low.
 
-The figures are from `make settle-budget` on the settle waveforms of the sign-off run that `.ci/run` made on a clean clone of commit 24e40d7, with the OTA extracted. The crossover is the loop bench's in the same run.
+The figures are from `make settle-budget` on the settle waveforms of the sign-off run named in the README's results table, with the OTA extracted. The crossover is the loop bench's in the same run.
 
 | Corner | Start ns | Slew ns | Peak slope V/ns | Linear ns | Tail ns | 1/(2 pi fc) ns | Settling ns |
 |---|---|---|---|---|---|---|---|
-| tt | 1.35 | 1.90 | 0.240 | 1.32 | 1.43 | 1.28 | 9.91 |
-| ss_hot | 1.82 | 2.00 | 0.187 | 1.86 | 1.83 | 1.48 | 13.00 |
-| ss_cold | 0.78 | 3.12 | 0.185 | 1.56 | 1.56 | 0.93 | 11.10 |
-| ff_cold | 1.07 | 1.80 | 0.279 | 1.03 | 1.34 | 1.13 | 8.31 |
-| ff_hot | 1.25 | 1.70 | 0.246 | 1.47 | 1.62 | 1.49 | 10.71 |
+| tt | 1.23 | 2.20 | 0.225 | 1.42 | 2.04 | 1.46 | 11.20 |
+| ss_hot | 1.62 | 2.30 | 0.187 | 1.91 | 2.03 | 1.75 | 13.59 |
+| ss_cold | 1.51 | 2.30 | 0.195 | 1.66 | 2.15 | 1.24 | 12.39 |
+| ff_cold | 1.01 | 2.00 | 0.256 | 1.18 | 2.16 | 1.28 | 10.10 |
+| ff_hot | 1.24 | 1.70 | 0.230 | 1.62 | 2.02 | 1.72 | 11.93 |
 
-At ss_hot the 13.0 ns splits into about 3.8 ns to the end of slewing, then one time constant of 1.86 ns down to 0.2 %. The linear and tail constants agree at every corner, so there is no separate slow tail such as a doublet would leave. At tt, ff_cold and ff_hot the constant is within 10 % of 1/(2 pi fc). At ss it is slower than the loop bench predicts, by 26 % at ss_hot and 68 % at ss_cold, which points at something that the small-signal loop bench at zero output does not hold, for example the switch resistances at ss with the full-scale residue on the outputs. An ngspice .pz of the closed stage would name it, but it did not finish within 5 minutes on the schematic, nor within 30 minutes on the loop bench's network with the extracted OTA at ss_hot (pending stage_pz).
+At ss_hot the 13.6 ns splits into about 3.9 ns to the end of slewing, one time constant of 1.91 ns down to 1 % and a tail of 2.03 ns below it. The linear constant is within 10 % of 1/(2 pi fc) at tt, ss_hot, ff_cold and ff_hot, and 34 % slower at ss_cold.
+
+A tail of 2.0 to 2.2 ns now follows at every corner. On commit 24e40d7 the tail equalled the linear constant (1.43 ns at tt, 1.34 ns at ff_cold). Two changes made it, in about equal parts, as the same fit on single-corner settle runs shows: the CMFB's error amplifier (tail 1.64 ns at tt and 1.68 ns at ff_cold with the 2/10 um sampling gates) and the wider sampling gates (1.67 and 1.69 ns with the passive CMFB). The common-mode loop crosses over at 15 to 21 MHz, so the output common mode settles over several ns after the step, which can reach the differential output through the gain at the swing's edge. The wider gates put their junctions on the outputs through the Cf bottom plates. Neither path was isolated further. The settling row keeps 2.4 ns at ss_hot. An ngspice .pz of the closed stage, which would name the tail's pole, did not finish within 5 minutes on the schematic, nor within 30 minutes on the loop bench's network with the extracted OTA at ss_hot (pending stage_pz).
