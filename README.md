@@ -82,7 +82,7 @@ In phi2 the summing nodes follow the output common mode through Cf and C_U, and 
 - Two MIM units a side sense the outputs onto one node. A refresh unit a side, emptied at VCM in phi1, keeps that node at the output common mode with no level shift.
 - A five-transistor amplifier (8/2 um lvt pair, 10 uA from vbn) compares the sense node with VCM. Its cascoded PMOS mirror is a replica of the OTA load at the same current density, so with no error its output sits where the load gates need it.
 - The amplifier drives the gates of the two 57 um load devices in phi2 only, and a 1 pF capacitor holds them in phi1. The output reset hides the common mode in phi1, and an amplifier driving through it would integrate its own offset.
-- 10 kohm in series with that capacitor puts a zero near 16 MHz, below the loop's crossover.
+- 10 kohm in series with that capacitor puts a zero near 16 MHz, within the range of the loop's crossover (10 to 20 MHz).
 
 The return ratio at 100 kHz in phi2 is 39.6 to 50.4 dB over the corners, with one crossover and 57.6 degrees of margin at the worst corner (loop bench). Every CMFB switch is a minimum 0.42/0.42 um gate, because the sense node carries only about 0.2 pF and a larger PMOS half kicked it by 60 mV.
 

@@ -19,4 +19,4 @@ The figures are from `make settle-budget` on the settle waveforms of the sign-of
 
 At ss_hot the 13.6 ns splits into about 3.9 ns to the end of slewing, one time constant of 1.91 ns down to 1 % and a tail of 2.03 ns below it. The linear constant is within 10 % of 1/(2 pi fc) at tt, ss_hot, ff_cold and ff_hot, and 34 % slower at ss_cold.
 
-A tail of 2.0 to 2.2 ns now follows at every corner. On commit 24e40d7 the tail equalled the linear constant (1.43 ns at tt, 1.34 ns at ff_cold). Two changes made it, in about equal parts, as the same fit on single-corner settle runs shows: the CMFB's error amplifier (tail 1.64 ns at tt and 1.68 ns at ff_cold with the 2/10 um sampling gates) and the wider sampling gates (1.67 and 1.69 ns with the passive CMFB). The common-mode loop crosses over at 15 to 21 MHz, so the output common mode settles over several ns after the step, which can reach the differential output through the gain at the swing's edge. The wider gates put their junctions on the outputs through the Cf bottom plates. Neither path was isolated further. The settling row keeps 2.4 ns at ss_hot. An ngspice .pz of the closed stage, which would name the tail's pole, did not finish within 5 minutes on the schematic, nor within 30 minutes on the loop bench's network with the extracted OTA at ss_hot (pending stage_pz).
+A tail of 2.0 to 2.2 ns now follows at every corner. On commit 24e40d7 the tail equalled the linear constant (1.43 ns at tt, 1.34 ns at ff_cold). Two changes made it, in about equal parts, as the same fit on single-corner settle runs shows: the CMFB's error amplifier (tail 1.64 ns at tt and 1.68 ns at ff_cold with the 2/10 um sampling gates) and the wider sampling gates (1.67 and 1.69 ns with the passive CMFB). The common-mode loop crosses over at 10 to 20 MHz, so the output common mode settles over several ns after the step, which can reach the differential output through the gain at the swing's edge. The wider gates put their junctions on the outputs through the Cf bottom plates. Neither path was isolated further. The settling row keeps 2.4 ns at ss_hot. An ngspice .pz of the closed stage, which would name the tail's pole, did not finish within 5 minutes on the schematic, nor within 30 minutes on the loop bench's network with the extracted OTA at ss_hot (pending stage_pz).
