@@ -36,3 +36,19 @@ The specification's ranges (1.7 to 1.9 V, -20 to 100 C, both passive corners) al
 
 - The swing gain at ff_hot_high_rc (47.8 dB at +-0.4 V a side) is the lowest of all runs, 4.8 dB over its limit. Its gain error is -0.48 %, against -0.59 % at ff_hot.
 - The CMFB loop's return ratio in phi2 sits near 0 dB over a wide band: -7.3 dB at 100 kHz at ss_hot_low_rc, where it crosses 0 dB only at 258 Hz and 953 Hz. The loop bench's common-mode sweep starts at 10 Hz so that such low crossings are found, and its margin is the smaller of those at the first and last crossing. The output common mode stayed inside its band in every settle run above.
+
+## After the CMFB amplifier
+
+The CMFB gained its error amplifier and the sampling gates were widened after the table above, so the benches that those blocks touch were run again at the six crossings: `BENCHES="loop settle gain startup" PARALLEL=2 tools/crossings.sh` on commit d480f62, beside a 64-sample offset run. The crossings run without mismatch samples. Every row was met.
+
+| Row | Unit | ss_cold_high_vdd | ss_hot_low_rc | ss_cold_low_rc | ff_hot_high_rc | ff_cold_high_rc | tt_hot_low_vdd |
+|---|---|---|---|---|---|---|---|
+| phase_margin | deg | 84.5 | 84.2 | 85.6 | 84.4 | 82.7 | 84.2 |
+| cm_loop_gain | dB | 53.4 | 38 | 42.2 | 47.3 | 55.4 | 42.5 |
+| cm_phase_margin | deg | 55.9 | 75.2 | 66.7 | 64.6 | 52.6 | 70.5 |
+| settle_time | ns | 11.1 | 13.3 | 11.6 | 12.3 | 10.1 | 12.6 |
+| reset_output | mV | 0.848 | 2.46 | 3.47 | 2.33 | 1.16 | 2.52 |
+| gain_error | % | -0.304 | -0.464 | -0.341 | -0.534 | -0.403 | -0.467 |
+| startup | ns | 597 | 677 | 677 | 597 | 597 | 637 |
+
+The note above on the return ratio near 0 dB belongs to the passive CMFB. With the amplifier the loop crosses 0 dB once at every crossing, and its return ratio at 100 kHz is 38 dB or more.

@@ -2,23 +2,26 @@
 
 ## Offset sweep
 
-`make offset64` runs the offset bench with 64 fixed-seed mismatch samples at tt and at ss_hot, with the OTA extracted. Each sample resets the stage, runs the trim search through d_cosim and reads the residue at zero input before and after the trim. The tt run is from `make offset64` on the circuits and benches of commit d8f51b7; that target then stopped at the tt failure below, so the ss_hot run is its second command run on its own, `signoff sim signoff/ronresidue.toml offset --corner ss_hot --samples 64 --out build/offset64_ss_hot`, on the same circuits. The target now runs both corners before it fails. Each corner took 45 to 50 minutes of wall time on 8 cores beside other runs.
+`make offset64` runs the offset bench with 64 fixed-seed mismatch samples, with the OTA extracted. Each sample resets the stage, runs the trim search through d_cosim and reads the residue at zero input before and after the trim. The post script also prints the output common mode and the summing nodes against VCMI at the last conversion after the trim (vocm_v, vicm_offset_mv). The tt column is from `OFFSET64_CORNERS=tt make offset64` on commit b70ad4c, which holds the CMFB's error amplifier and the 4/28 um sampling gates. The ss_hot column is from 16 samples on the same circuits, `signoff sim signoff/ronresidue.toml offset --corner ss_hot --samples 16 -j 4 --out build/offset16_ss_hot`. Both runs hold sample 12, which had failed at both corners before. The two runs shared the 8 cores with each other, the near-Nyquist record, the C_U sweep and the crossings, and took 66 and 35 minutes of wall time.
 
-| Figure | Limit | tt | ss_hot |
+| Figure | Limit or aim | tt, 64 samples | ss_hot, 16 samples |
 |---|---|---|---|
-| Samples with figures | 64 | 63 | 63 |
-| Offset after trim, worst | 1.5 mV | 0.56 mV | 0.68 mV |
-| Offset after trim, mean and sigma | | 0.22 and 0.16 mV | 0.26 and 0.17 mV |
-| Offset before trim (magnitude), worst | reported | 6.10 mV | 5.90 mV |
-| Offset before trim (magnitude), mean and sigma | | 1.85 and 1.39 mV | 1.79 and 1.34 mV |
+| Samples with figures | all | 64 | 16 |
+| Offset after trim, worst | 1.5 mV | 0.72 mV | 0.54 mV |
+| Offset after trim, mean and sigma | | 0.26 and 0.17 mV | 0.29 and 0.19 mV |
+| Offset before trim (magnitude), worst | reported | 8.39 mV | 3.40 mV |
+| Offset before trim (magnitude), mean and sigma | | 1.89 and 1.47 mV | 1.53 and 1.07 mV |
 | Trim search, reset to done | 40 cycles | 34 in every sample | 34 in every sample |
-| Final trim code | | 8 to 21 | 9 to 20 |
-| Output common mode in phi2 after the trim | | 0.858 to 0.935 V | 0.855 to 0.931 V |
-| Summing nodes against VCMI in phi2 after the trim | 20 mV (bench band) | -21.3 to +12.9 mV | -22.5 to +11.7 mV |
+| Final trim code | | 6 to 20 | 13 to 19 |
+| Output common mode after the trim | VCM +- 15 mV (aim) | 0.8846 to 0.9038 V | 0.8840 to 0.9035 V |
+| Output common mode, mean and sigma | | 0.8963 and 0.0044 V | 0.8963 and 0.0048 V |
+| Summing nodes against VCMI after the trim | 20 mV (bench band) | -8.7 to +0.0 mV | -8.7 to +0.3 mV |
 
-Mean and sigma are over the figures that the 63 samples printed, and the common modes were read from each sample's waveform at 1.589 us, the instant at which the failing sample left its band. The largest raw offset (6.1 mV) sits inside the trim range (16.6 mV from code 0 to 31 at the smallest corner, about +-8.3 mV), and no sample ended at code 0 or 31.
+Mean and sigma are over the samples' printed figures. Every sample gave its figures, and the summing nodes stayed within 8.7 mV of VCMI, against the 21 to 22.5 mV of sample 12 with the passive CMFB. The largest raw offset (8.39 mV, tt sample 44) was trimmed to 0.30 mV at code 6, so no sample needed an end code.
 
-Sample 12 failed at both corners. After the trim its summing nodes sat 21.3 mV (tt) and 22.5 mV (ss_hot) below VCMI in phi2, outside the offset bench's 20 mV band, so its post script stopped without figures. Its raw offset was 2.50 mV at tt. The output common mode of that sample was 0.85 V, and the summing nodes follow the output common mode through Cf. The cause is the CMFB's low return ratio in phi2, which leaves most of the output common mode to the load and tail currents that mismatch moves (doc/failures/output-cm-under-mismatch.md). It is listed on signoff/pending as output_cm_mismatch.
+The output common mode misses the aim of 15 mV by 0.4 mV at tt (sample 32, 0.8846 V) and by 1.0 mV at ss_hot (sample 12, 0.8840 V). With the passive CMFB it spread from 0.855 to 0.935 V over the 64 samples at tt. What is left is a mean of -3.7 mV and a sigma of 4.4 to 4.8 mV. The loop holds the sense node at VCM to within the amplifier's input offset, so we expect the sigma to come mostly from the amplifier's pair and mirror, but the contributions were not separated by simulation. The record of the three CMFB designs is in doc/failures (cmfb-passive-return-ratio.md, cmfb-offset-in-phi1.md), and the aim stays on signoff/pending as output_cm_mismatch.
+
+The earlier sweep on the passive CMFB (commit d8f51b7) gave 63 of 64 samples with figures at both corners, offsets after trim of 0.56 mV (tt) and 0.68 mV (ss_hot) at worst, and an output common mode of 0.858 to 0.935 V (tt) and 0.855 to 0.931 V (ss_hot).
 
 ## Comparator offset
 
