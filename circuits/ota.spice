@@ -27,7 +27,7 @@ xm5m outp vcp loadm vdd sky130_fd_pr__pfet_01v8 w=215 l=0.5 nf=20 ad=31.175 as=3
 * PMOS LOAD
 * three quarters fixed from vbp, one quarter from the CMFB, 228 um of 9.5 um fingers against the
 * replica's 21 um of 10.5 um fingers, a ratio set on the output common mode at all five corners;
-* a longer load gains little at 0.17 V of Vds and its gate area weakens the CMFB divider
+* a longer load gains little at 0.17 V of Vds and its gate area loads the CMFB amplifier
 xm7ap loadp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=171 l=0.5 nf=18 ad=24.795 as=27.55 pd=176.22 ps=195.8
 xm7am loadm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=171 l=0.5 nf=18 ad=24.795 as=27.55 pd=176.22 ps=195.8
 xm7bp loadp cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=57 l=0.5 nf=6 ad=8.265 as=11.02 pd=58.74 ps=78.32

@@ -17,42 +17,42 @@ vinm ---+        ^ dhi dlo     ^ cal hold               ^ bias        ^ trim[4:0
 
 ## Results
 
-All figures below come from one sign-off run, `make test` called by `.ci/run` on a clean clone of commit 24e40d7 with an empty HOME: 821 s of wall time on 8 cores (the stage's spec check took 730 s and its fault check 66 s, and signoff/ota.toml under half a minute). Corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 100 C), ss_cold (1.7 V, -20 C), ff_cold (1.9 V, -20 C) and ff_hot (1.7 V, 100 C), with resistor and capacitor corners as the locked limits give them.
-
-The sampling gates were widened after that run, for the third harmonic near Nyquist. doc/nyquist.md gives the settle, gain and function figures since the change, and the table waits for the next full sign-off run.
+All figures below come from one sign-off run, `make test` called by `.ci/run` on a clean clone of commit ef52209 with an empty HOME: 888 s of wall time on 8 cores (the stage's spec check took 803 s and its fault check 51 s, and signoff/ota.toml under half a minute). Corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 100 C), ss_cold (1.7 V, -20 C), ff_cold (1.9 V, -20 C) and ff_hot (1.7 V, 100 C), with resistor and capacitor corners as the locked limits give them.
 
 The OTA column says which OTA the bench held. "extracted" is the Magic extraction of layout/ota.tcl (capacitance, no wire resistance), which holds the input quad, cascodes, loads, tail, trim DAC and the C_U pair. The bias, CMFB, capacitor array, switches, sub-ADC and comparators are schematics with junction areas and estimated wire loads in every run, which is why signoff prints "on the schematic" for the stage's rows.
 
 | Figure | Limit | Worst | Where | Range over corners | Bench | OTA |
 |---|---|---|---|---|---|---|
-| Settling of a 0.8 V step to 0.2 % | 16 ns | 13.0 ns | ss_hot | 8.3 to 13.0 ns | settle | extracted |
+| Settling of a 0.8 V step to 0.2 % | 16 ns | 13.6 ns | ss_hot | 10.1 to 13.6 ns | settle | extracted |
 | OTA DC gain | 57 dB min | 64.2 dB | ff_hot | 64.2 to 70.7 dB | ota_ac | extracted |
 | OTA DC gain, signoff/ota.toml | 57 dB min | 64.2 dB | ff_hot | 64.2 to 70.7 dB | ota_ac | extracted |
-| OTA gain at +-0.4 V a side | 43 dB min | 50.2 dB | ss_hot | 50.2 to 65.2 dB | ota_ac | extracted |
-| Phase margin at the stage's beta | 60 deg min | 81.9 deg | ff_cold | 81.9 to 91.2 deg | loop | extracted |
-| Loop crossover | reported | 106.9 MHz | ff_hot | 106.9 to 171.8 MHz | loop | extracted |
-| CMFB phase margin in phi2 | 45 deg min | 130.5 deg | ss_cold | 130.5 to 165.3 deg | loop | extracted |
-| Static gain error over +-0.76 V of output | +-0.7 % | -0.59 % | ff_hot | -0.20 to -0.59 % | gain | extracted |
-| Offset after trim, 8 mismatch samples | 1.5 mV | 0.49 mV | tt | 0.01 to 0.49 mV | offset | extracted |
-| Offset before trim, 8 mismatch samples | reported | 5.4 mV | tt | 0.26 to 5.4 mV | offset | extracted |
+| OTA gain at +-0.4 V a side | 43 dB min | 51.0 dB | ss_hot | 51.0 to 65.2 dB | ota_ac | extracted |
+| Phase margin at the stage's beta | 60 deg min | 81.3 deg | ff_cold | 81.3 to 89.0 deg | loop | extracted |
+| Loop crossover | reported | 91.2 MHz | ss_hot | 91.2 to 128.8 MHz | loop | extracted |
+| CMFB return ratio at 100 kHz in phi2 | 20 dB min | 39.6 dB | ff_hot | 39.6 to 50.4 dB | loop | extracted |
+| CMFB phase margin in phi2 | 45 deg min | 57.6 deg | ss_cold | 57.6 to 73.3 deg | loop | extracted |
+| Static gain error over +-0.76 V of output | +-0.7 % | -0.62 % | ff_hot | -0.26 to -0.62 % | gain | extracted |
+| Static gain error, 8 mismatch samples at ff_hot | +-0.7 % | -0.677 % | sample 3 | -0.598 to -0.677 % | gain | extracted |
+| Offset after trim, 8 mismatch samples | 1.5 mV | 0.56 mV | tt | 0.05 to 0.56 mV | offset | extracted |
+| Offset before trim, 8 mismatch samples | reported | 3.5 mV | tt | 0.55 to 3.5 mV | offset | extracted |
 | Trim search, reset to done | 40 cycles | 34 cycles | tt | 34 in every sample | offset | extracted |
 | Trim range at the OTA input | reported | | | 16.6 to 25.0 mV | trim | extracted |
 | Trim step at the OTA input | 1 mV | 0.81 mV | ff_hot | 0.54 to 0.81 mV | trim | extracted |
-| Reconstruction error, whole stage at 25 MS/s | 1 LSB | 0.47 LSB | ff_hot | 0.17 to 0.47 LSB (0.28 at tt) | function | extracted |
-| Supply power while converting | 1.6 mW | 1.27 mW | tt | | function | extracted |
-| Power-up to bias and common modes in band | 1000 ns | 637 ns | ss_cold | 517 to 637 ns | startup | extracted |
-| Output at the phi2 edge (design review DR-2) | 5 mV | 4.4 mV | ss_cold | 1.6 to 4.4 mV | settle | extracted |
+| Reconstruction error, whole stage at 25 MS/s | 1 LSB | 0.56 LSB | ff_hot | 0.18 to 0.56 LSB (0.36 at tt) | function | extracted |
+| Supply power while converting | 1.6 mW | 1.26 mW | tt | | function | extracted |
+| Power-up to bias and common modes in band | 1000 ns | 637 ns | ss_hot | 597 to 637 ns | startup | extracted |
+| Output at the phi2 edge (design review DR-2) | 5 mV | 3.7 mV | ss_cold | 1.1 to 3.7 mV | settle | extracted |
 | Comparator offset, mean +-3 sigma of 16 samples | +-30 mV | -24.8 mV | tt | -24.8 to +24.3 mV | comparator_offset | none |
 | Switch R_on, 0.4 to 1.4 V | 500 ohm | 447 ohm | ss_cold | 137 to 447 ohm | switch | none |
 | Comparator decision at 10 mV | 1 ns | 0.74 ns | ss_hot | 0.42 to 0.74 ns | comparator | none |
 | Drawn OTA: DRC, LVS | clean, matched | | | | signoff/ota.toml | drawn |
 | Drawn OTA area | reported | 10230 um2 | | | signoff/ota.toml | drawn |
 
-The function bench resets the stage, runs the trim search through d_cosim with the stage's own comparator, and then converts eleven levels across full scale, near both thresholds and at zero, into a second MDAC and sub-ADC clocked by phi2e, with the corner's capacitor ratio error on the array. The offset rows take 8 fixed-seed mismatch samples at tt. The comparator offset row does not include the shift that the kickback into the threshold ladder adds in the sub-ADC.
+The function bench resets the stage, runs the trim search through d_cosim with the stage's own comparator, and then converts eleven levels across full scale, near both thresholds and at zero, into a second MDAC and sub-ADC clocked by phi2e, with the corner's capacitor ratio error on the array. The offset rows take 8 fixed-seed mismatch samples at tt, and the second gain row 8 at ff_hot. The comparator offset row does not include the shift that the kickback into the threshold ladder adds in the sub-ADC.
 
-Longer runs outside CI, each with its record: the C_U sweep (doc/cu_sweep.md), the settling budget (doc/settling.md), the block benches at six crossings of the ranges, all rows met (doc/crossings.md), the 64-sample offset sweep at tt and ss_hot (doc/mismatch.md), and the near-Nyquist record of a coherent 12 MHz sine through the whole stage at tt, ss_hot and ff_hot (doc/nyquist.md).
+Longer runs outside CI, each with its record: the C_U sweep (doc/cu_sweep.md), the settling budget (doc/settling.md), the block benches at six crossings of the ranges, all rows met (doc/crossings.md), the offset sweep of 64 samples at tt and 16 at ss_hot with the output common mode of each (doc/mismatch.md), and the near-Nyquist record of a coherent 12 MHz sine through the whole stage at tt, ss_hot and ff_hot (doc/nyquist.md).
 
-Still open, and listed in signoff/pending: the pz check of the transfer-function model, the stage model with its gain comparison and SFDR, the trim logic's own bench and flow, the datasheet, the 0.5 % gain-error aim, the OTA's unity-gain frequency against the plan, the closed-stage .pz, the output common mode under mismatch, and HD3 near Nyquist at ss_cold. `make test` prints that list before the sign-off runs, and the sign-off run prints the rows among them with their reasons.
+Still open, and listed in signoff/pending: the pz check of the transfer-function model, the stage model with its gain comparison and SFDR, the trim logic's own bench and flow, the datasheet, the 0.5 % gain-error aim, the OTA's unity-gain frequency against the plan, the closed-stage .pz, the aim for the output common mode under mismatch (missed by 0.4 mV at tt and 1.0 mV at ss_hot), and HD3 near Nyquist at ss_cold. `make test` prints that list before the sign-off runs, and the sign-off run prints the rows among them with their reasons.
 
 ## Blocks
 
@@ -73,7 +73,7 @@ The gate nets (inp, inm) and the summing-node plates of C_U (cup, cum) are separ
 
 ## C_U
 
-C_U is one MIM unit (22.4 fF at tt). The C_U sweep (`make cu-sweep`, doc/cu_sweep.md) regenerates the array at each point so that Cd = C_U and Cf = Cs + 2 C_U hold exactly, and runs the loop and settle benches at tt and ss_hot. As measured there, each unit of C_U lowers the loop crossover by 9 to 11 % and lengthens the settling by 0.7 ns at tt and 1.1 ns at ss_hot, and raises the phase margin by less than a degree. At this feedback factor C_U therefore buys no settling. We keep the smallest C_U that holds the OTA's own zero, gm1/(C_U - Cgd1), in the left half plane with margin: C_U must be at least 2 Cgd1, and 2 Cgd1 reaches 16.3 fF at ff_hot on the ota_op bench, against 18.9 fF for one unit at the low capacitor corner. Cs is 12 units, so Cf is 14 units and Cd one.
+C_U is one MIM unit (22.4 fF at tt). The C_U sweep (`make cu-sweep`, doc/cu_sweep.md) regenerates the array at each point so that Cd = C_U and Cf = Cs + 2 C_U hold exactly, and runs the loop and settle benches at tt and ss_hot. As measured there, each unit of C_U lowers the loop crossover by 6 to 10 % and lengthens the settling by 0.45 to 0.6 ns at tt and 0.9 to 1.0 ns at ss_hot, and raises the phase margin by about half a degree. At this feedback factor C_U therefore buys no settling. We keep the smallest C_U that holds the OTA's own zero, gm1/(C_U - Cgd1), in the left half plane with margin: C_U must be at least 2 Cgd1, and 2 Cgd1 reaches 16.3 fF at ff_hot on the ota_op bench, against 18.9 fF for one unit at the low capacitor corner. Cs is 12 units, so Cf is 14 units and Cd one.
 
 ## Common-mode loop
 
@@ -84,7 +84,7 @@ In phi2 the summing nodes follow the output common mode through Cf and C_U, and 
 - The amplifier drives the gates of the two 57 um load devices in phi2 only, and a 1 pF capacitor holds them in phi1. The output reset hides the common mode in phi1, and an amplifier driving through it would integrate its own offset.
 - 10 kohm in series with that capacitor puts a zero near 16 MHz, within the range of the loop's crossover (10 to 20 MHz).
 
-The return ratio at 100 kHz in phi2 is 39.6 to 50.4 dB over the corners, with one crossover and 57.6 degrees of margin at the worst corner (loop bench). Every CMFB switch is a minimum 0.42/0.42 um gate, because the sense node carries only about 0.2 pF and a larger PMOS half kicked it by 60 mV.
+In the sign-off run above the return ratio at 100 kHz in phi2 is 39.6 to 50.4 dB over the corners, with one crossover and 57.6 degrees of margin at the worst corner (loop bench). Over 64 mismatch samples at tt the output common mode after the trim stays within 15.4 mV of VCM (doc/mismatch.md). Every CMFB switch is a minimum 0.42/0.42 um gate, because the sense node carries only about 0.2 pF and a larger PMOS half kicked it by 60 mV.
 
 ## Layout
 
