@@ -34,6 +34,15 @@ def trim_cycles(time, signals, half):
     return len(clocks), dones[0]
 
 
+def decision(time, signals, instant, half):
+    """The sub-ADC's d in {-1, 0, +1} at an instant; both flags high is an error."""
+    high = value_at(time, signals["dhi"], instant) > half
+    low = value_at(time, signals["dlo"], instant) > half
+    if high and low:
+        raise WaveformError(f"both decisions high at {instant:g} s")
+    return 1 if high else (-1 if low else 0)
+
+
 def conversions(time, signals, half, after):
     """Each residue that the next stage samples (phi2e falling) after the given time."""
     samples = falling_edges(time, signals["phi1"], half)
@@ -44,11 +53,7 @@ def conversions(time, signals, half, after):
         sampled = [edge for edge in samples if edge < instant]
         if not sampled:
             continue
-        high = value_at(time, signals["dhi"], instant) > half
-        low = value_at(time, signals["dlo"], instant) > half
-        if high and low:
-            raise WaveformError(f"both decisions high at {instant:g} s")
-        d = 1 if high else (-1 if low else 0)
+        d = decision(time, signals, instant, half)
         vin = value_at(time, signals["vid"], sampled[-1])
         vres = value_at(time, signals["vod"], instant)
         vref = value_at(time, signals["vref"], instant)

@@ -5,7 +5,7 @@ import sys
 
 import numpy
 
-from measure.conversion import falling_edges, trim_cycles
+from measure.conversion import decision, falling_edges, trim_cycles
 from measure.fft import SpectrumError, analyse, report
 from measure.waveform import WaveformError, check_common_mode, read_wrdata, value_at
 
@@ -43,11 +43,7 @@ def record(time, signals, samples):
         sampled = [edge for edge in edges if edge < instant]
         if not sampled or sampled[-1] < moving[0] + period:
             continue
-        high = value_at(time, signals["dhi"], instant) > half
-        low = value_at(time, signals["dlo"], instant) > half
-        if high and low:
-            raise WaveformError(f"both decisions high at {instant:g} s")
-        d = 1 if high else (-1 if low else 0)
+        d = decision(time, signals, instant, half)
         vres = value_at(time, signals["vod"], instant)
         vref = value_at(time, signals["vref"], instant)
         result.append({"edge": sampled[-1], "instant": instant, "d": d, "vres": vres,
