@@ -25,4 +25,4 @@ The earlier sweep on the passive CMFB (commit d8f51b7) gave 63 of 64 samples wit
 
 ## Comparator offset
 
-The comparator_offset row runs one StrongARM with its threshold pair in 16 fixed-seed mismatch samples at tt and finds each sample's offset at the +0.2 V threshold by a 12-step binary search. In the sign-off run of the README (clean clone of commit 24e40d7) the mean +-3 sigma was -24.8 to +24.3 mV, inside +-30 mV. The shift that the kickback into the threshold ladder adds in the sub-ADC is not in that figure.
+The comparator_offset row runs one StrongARM with its threshold pair in 16 fixed-seed mismatch samples at tt and finds each sample's offset at the +0.2 V threshold by a 12-step binary search. In the sign-off run of the README (clean clone of commit ef52209) the mean +-3 sigma was -24.8 to +24.3 mV, inside +-30 mV. The shift that the kickback into the threshold ladder adds in the sub-ADC is not in that figure.
