@@ -8,4 +8,4 @@ Attempts on the loop bench at the five corners:
 2. Longer input and mirror devices for less gm per current: the amplifier's gain fell, and its systematic offset put the output common mode 32 to 43 mV high at ss_cold and ff_hot, out of the bench's band.
 3. A 10 kohm resistor in series with a 2 pF compensation capacitor, which puts a zero near 8 MHz, below the crossover: 73 to 94 degrees, single crossing, with the return ratio unchanged.
 
-The third is in the netlist.
+The third is in the netlist, with the capacitor later cut to 1 pF for start-up and the zero moved to about 16 MHz (cmfb-offset-in-phi1.md).
