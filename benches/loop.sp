@@ -129,6 +129,7 @@ meas ac beta find beta_dm at=10meg
 set beta_text = "$&beta"
 let tdb = db(t)
 let tph = 180/pi*cph(t)
+wrdata loop.dat tdb tph
 meas ac fc_dm when tdb=0
 meas ac ph_dm find tph at=fc_dm
 let turns = floor(tph[0]/360 + 0.5)

@@ -29,6 +29,7 @@ let ugbw_mhz = ugbw_hz/1e6
 let ph = 180/pi*cph(a)
 meas ac ph_at_ugbw find ph at=ugbw_hz
 set gain_text = "$&dc_gain_db"
+wrdata ota_ac.dat adb ph
 set ugbw_text = "$&ugbw_mhz"
 
 * gain with the outputs at +-0.4 V a side

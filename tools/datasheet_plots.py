@@ -1,0 +1,220 @@
+#!/usr/bin/env python3
+"""Datasheet curves from a sign-off run and the long records beside it."""
+import argparse
+import csv
+import glob
+import os
+import re
+import sys
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy  # noqa: E402
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from measure import gain, nyquist, settling  # noqa: E402
+from measure.fft import SpectrumError, analyse, read_record  # noqa: E402
+from measure.waveform import WaveformError, read_wrdata  # noqa: E402
+
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
+SIZE = (6.0, 3.4)
+DPI = 100
+
+
+class PlotError(Exception):
+    pass
+
+
+def need(path):
+    if not os.path.exists(path):
+        raise PlotError(f"missing {path}")
+    return path
+
+
+def figures_of(log):
+    """name = number lines of a run or post log."""
+    result = {}
+    with open(need(log)) as handle:
+        for line in handle:
+            match = re.match(r"^([a-z0-9_]+) = ([-+0-9.eE]+)\s*$", line.strip())
+            if match:
+                result[match.group(1)] = float(match.group(2))
+    return result
+
+
+def worst_corner(run, row, largest=True):
+    values = {}
+    with open(need(os.path.join(run, "spec", "values.csv"))) as handle:
+        for entry in csv.DictReader(handle):
+            if entry["row"] == row and entry["where"] in CORNERS:
+                values[entry["where"]] = float(entry["value"])
+    if not values:
+        raise PlotError(f"no {row} figures in {run}")
+    pick = max if largest else min
+    return pick(values, key=lambda corner: values[corner] if largest else abs(values[corner]))
+
+
+def save(figure, folder, name):
+    path = os.path.join(folder, name)
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+    print(f"wrote {path}")
+
+
+# SETTLING
+def plot_settling(run, folder):
+    corner = worst_corner(run, "settle_time")
+    time, signals = read_wrdata(need(os.path.join(run, "spec", "settle", corner, "settle.dat")),
+                                settling.NAMES)
+    worst = settling.worst_full_scale(settling.phases(time, signals, max(signals["phi2"])))
+    start, end, final = worst["start"], worst["end"], worst["final"]
+    # the settle bench stretches this phase for its final value, so only the first 25 ns are drawn
+    shown = start + 25e-9
+    ns = [(t - start) * 1e9 for t in time if start - 1e-9 <= t <= shown]
+    vod = [v for t, v in zip(time, signals["vod"]) if start - 1e-9 <= t <= shown]
+    error = [100 * (v - final) / abs(final) for v in vod]
+
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(SIZE[0], 4.6), sharex=True)
+    upper.plot(ns, vod, color="tab:blue")
+    upper.set_ylabel("differential output (V)")
+    upper.set_title(f"Full-scale step at {corner}, settled in {worst['t_settle'] * 1e9:.2f} ns")
+    lower.plot(ns, error, color="tab:blue")
+    for band in (0.2, -0.2):
+        lower.axhline(band, color="tab:red", linewidth=0.8)
+    lower.axvline(16, color="tab:gray", linestyle="--", linewidth=0.8)
+    lower.set_ylim(-1, 1)
+    lower.set_ylabel("error (% of final)")
+    lower.set_xlabel("time from phi2 rising (ns)")
+    for axis in (upper, lower):
+        axis.grid(True, alpha=0.3)
+    save(figure, folder, "settling.png")
+
+
+# GAIN ERROR
+def plot_gain_error(run, folder):
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        path = need(os.path.join(run, "spec", "gain", corner, "gain.dat"))
+        names = ["vod", "phi2", "vid", "vref", "dhi", "dlo", "vocm", "vicm", "vcmi"]
+        time, signals = read_wrdata(path, names)
+        pairs = gain.slopes(gain.levels(time, signals, max(signals["phi2"])))
+        middle = [sum(pair["vout"]) / 2 for pair in pairs]
+        axis.plot(middle, [100 * pair["error"] for pair in pairs], marker="o", linestyle="none", label=corner)
+    for limit in (0.7, -0.7):
+        axis.axhline(limit, color="tab:red", linewidth=0.8)
+    axis.set_xlabel("differential output, middle of the slope (V)")
+    axis.set_ylabel("gain error (%)")
+    axis.set_title("Static gain error between neighbouring levels")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8, ncol=5, loc="upper center")
+    save(figure, folder, "gain_error.png")
+
+
+# OPEN-LOOP AND LOOP GAIN
+def bode(path):
+    data = numpy.loadtxt(need(path))
+    return data[:, 0], data[:, 1], data[:, 3]
+
+
+def plot_loop(run, folder):
+    figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(SIZE[0], 4.6), sharex=True)
+    for corner, style in (("tt", "-"), ("ss_hot", "--")):
+        frequency, gain_db, phase_deg = bode(os.path.join(run, "spec", "ota_ac", corner, "ota_ac.dat"))
+        magnitude.semilogx(frequency, gain_db, style, color="tab:blue", label=f"OTA open loop, {corner}")
+        phase.semilogx(frequency, phase_deg, style, color="tab:blue")
+        frequency, gain_db, phase_deg = bode(os.path.join(run, "spec", "loop", corner, "loop.dat"))
+        turns = numpy.round(phase_deg[0] / 360)
+        magnitude.semilogx(frequency, gain_db, style, color="tab:orange", label=f"stage loop with C_U, {corner}")
+        phase.semilogx(frequency, phase_deg - 360 * turns, style, color="tab:orange")
+    magnitude.axhline(0, color="tab:gray", linewidth=0.8)
+    magnitude.set_ylabel("gain (dB)")
+    magnitude.set_ylim(-40, 80)
+    magnitude.legend(fontsize=8)
+    phase.set_ylabel("phase (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    for axis in (magnitude, phase):
+        axis.grid(True, which="both", alpha=0.3)
+    save(figure, folder, "loop_gain.png")
+
+
+# OFFSET OVER THE MISMATCH SAMPLES
+def plot_offset(offset_run, folder):
+    logs = sorted(glob.glob(os.path.join(offset_run, "spec", "offset", "tt_sample_*", "post.log")),
+                  key=lambda path: int(re.search(r"sample_(\d+)", path).group(1)))
+    if len(logs) != 64:
+        raise PlotError(f"{len(logs)} offset samples in {offset_run}, 64 expected")
+    before, after = [], []
+    for log in logs:
+        values = figures_of(log)
+        if "offset_mv" not in values or "offset_raw_mv" not in values:
+            raise PlotError(f"{log} lacks its offsets")
+        before.append(values["offset_raw_mv"])
+        after.append(values["offset_mv"])
+    figure, axis = plt.subplots(figsize=SIZE)
+    edges = numpy.arange(0, max(before) + 0.5, 0.25)
+    axis.hist(before, bins=edges, alpha=0.6, label="before trim")
+    axis.hist(after, bins=edges, alpha=0.8, label="after trim")
+    axis.axvline(1.5, color="tab:red", linewidth=0.8)
+    axis.set_xlabel("input-referred offset magnitude (mV)")
+    axis.set_ylabel("samples")
+    axis.set_title("Offset over 64 mismatch samples at tt")
+    axis.legend(fontsize=8)
+    axis.grid(True, alpha=0.3)
+    save(figure, folder, "offset_trim.png")
+
+
+# NEAR-NYQUIST SPECTRUM
+def spectrum_db(samples):
+    samples = numpy.asarray(samples) - numpy.mean(samples)
+    power = numpy.abs(numpy.fft.rfft(samples)) ** 2
+    power = numpy.maximum(power, power.max() * 1e-14)
+    return 10 * numpy.log10(power / power.max())
+
+
+def plot_nyquist(nyquist_run, model_record, folder):
+    names = nyquist.NAMES
+    time, signals = read_wrdata(need(os.path.join(nyquist_run, "nyquist.dat")), names)
+    entries, _ = nyquist.record(time, signals, 48)
+    circuit = [entry["estimate"] for entry in entries]
+    model = read_record(need(model_record))
+    figure, axis = plt.subplots(figsize=SIZE)
+    for samples, label, marker in ((circuit, "transistors", "o"), (model, "model", "x")):
+        figures = analyse(samples)
+        level = spectrum_db(samples)
+        axis.plot(numpy.arange(len(level)), level, marker=marker, linestyle="none",
+                  label=f"{label}: SFDR {figures['sfdr_db']:.1f} dB, HD3 {figures['hd3_dbc']:.1f} dBc")
+    axis.set_xlabel("bin (48 samples at 25 MS/s, tone in bin 23)")
+    axis.set_ylabel("dB below the tone")
+    axis.set_ylim(-110, 5)
+    axis.set_title("12.0 MHz sine, 0.78 V peak differential, tt")
+    axis.legend(fontsize=8)
+    axis.grid(True, alpha=0.3)
+    save(figure, folder, "nyquist.png")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", required=True, help="a sign-off run of signoff/ronresidue.toml")
+    parser.add_argument("--offset", required=True, help="the 64-sample offset run at tt")
+    parser.add_argument("--nyquist", required=True, help="a near-Nyquist run folder at tt")
+    parser.add_argument("--model-record", required=True, help="the model's 48-sample record at tt")
+    parser.add_argument("--out", default="doc/plots")
+    args = parser.parse_args(argv)
+    os.makedirs(args.out, exist_ok=True)
+    try:
+        plot_settling(args.run, args.out)
+        plot_gain_error(args.run, args.out)
+        plot_loop(args.run, args.out)
+        plot_offset(args.offset, args.out)
+        plot_nyquist(args.nyquist, args.model_record, args.out)
+    except (PlotError, WaveformError, SpectrumError, OSError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
