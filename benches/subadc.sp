@@ -49,7 +49,7 @@ ccmp cmp 0 5f
 
 .control
 set num_threads=1
-save dhi dlo cmp vdd vdd#branch vrefp#branch
+save dhi dlo cmp phi2 vdd vdd#branch vrefp#branch
 tran 0.5n 480n 0 20p
 
 let half = v(vdd)[0]/2
@@ -67,6 +67,22 @@ echo "both_high = $&overlap"
 echo "ladder_ua = $&ladder_ua"
 echo "supply_ua = $&supply_ua"
 echo "power_uw = $&power_uw"
+
+* CALIBRATION DECISION DELAY
+* From the phi2 fall to cmp at half supply, for the falling decision of cycle 9 (-5 mV) and the
+* rising one of cycle 10 (+5 mV). The logic samples cmp at the next phi1 rise, 1.5 ns after the
+* phi2 fall, and the trim logic's flow takes its cmp input delay from the worse edge.
+meas tran cmpfall trig v(phi2) val=$&half fall=1 td=395n targ v(cmp) val=$&half fall=1 td=395n
+meas tran cmprise trig v(phi2) val=$&half fall=1 td=435n targ v(cmp) val=$&half rise=1 td=435n
+let cmp_fall_ns = 1e9*cmpfall
+let cmp_rise_ns = 1e9*cmprise
+let cmp_delay_ns = cmp_fall_ns
+if cmp_rise_ns > cmp_fall_ns
+  let cmp_delay_ns = cmp_rise_ns
+end
+echo "cmp_fall_ns = $&cmp_fall_ns"
+echo "cmp_rise_ns = $&cmp_rise_ns"
+echo "cmp_delay_ns = $&cmp_delay_ns"
 
 * CODE AND CALIBRATION CHECKS
 * After linearize the time step is 0.5 ns, so index 80 k + 41 is 20.5 ns into cycle k (2 ns after
