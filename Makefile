@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/ronresidue.toml
 
-.PHONY: all setup rtl netlists layout layout-png test typical cu-choice cu-sweep settle-budget offset64 crossings nyquist clean
+.PHONY: all setup rtl netlists layout layout-png logic flow test typical cu-choice cu-sweep settle-budget offset64 crossings nyquist clean
 
 all: rtl netlists layout
 
@@ -45,6 +45,14 @@ build/layout/ota.gds: layout/ota.tcl
 # LAYOUT PICTURE
 layout-png: build/layout/ota.gds
 	klayout -zz -r layout/ota_png.py
+
+# TRIM LOGIC
+# the bench and the stock flow, as CI runs them, in build/logic and build/flow
+logic:
+	sh benches/logic.sh
+
+flow:
+	$(PYTHON) flow/run.py
 
 # TESTS
 test: setup all

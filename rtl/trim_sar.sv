@@ -17,6 +17,17 @@ module trim_sar (
   state_t     state;
   logic [2:0] step;   // cycle within the entry, trial or exit
   logic [4:0] probe;  // trim bit under trial, one-hot
+  logic       decision;  // cmp at the last phi1 rise
+
+  // COMPARATOR CAPTURE
+  // cmp goes straight into its own flop with nothing before its input, and the trim code uses
+  // it one cycle later. The comparator resolves after the phi2 fall, as little as 0.3 ns before
+  // this edge at ss_cold, which leaves no time for the decode gates. A synchronizer would add
+  // a cycle to every trial, so there is none.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) decision <= 1'b0;
+    else decision <= cmp;
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -41,23 +52,19 @@ module trim_sar (
         end
 
         // TRIALS
-        // Note that cmp is sampled without a synchronizer. The comparator
-        // resolves at the phi2 fall, 1.5 ns before this edge, and a second
-        // flop would cost a cycle in every trial.
+        // The strobe closing the fourth integrating cycle is captured at step 4
+        // and acted on at step 5.
         TRIAL: begin
           step <= step + 3'd1;
           case (step)
             3'd0: hold <= 1'b0;
-            3'd4: begin
-              hold <= 1'b1;
-              // Keep the bit while outp stays above outm, because a higher
-              // code pulls outp - outm down.
-              if (!cmp) trim <= trim & ~probe;
-            end
+            3'd4: hold <= 1'b1;
             3'd5: begin
               step  <= '0;
               probe <= probe >> 1;
-              trim  <= trim | (probe >> 1);
+              // Keep the bit while outp stays above outm, because a higher
+              // code pulls outp - outm down.
+              trim  <= (decision ? trim : trim & ~probe) | (probe >> 1);
               if (probe[0]) state <= LEAVE;
             end
             default: ;
