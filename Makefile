@@ -47,7 +47,7 @@ layout-png: build/layout/ota.gds
 	klayout -zz -r layout/ota_png.py
 
 # TRIM LOGIC
-# the bench and the stock flow, as CI runs them, in build/logic and build/flow
+# the bench and the stock flow as CI runs them, in build/trim_logic and build/trim_flow
 logic:
 	sh benches/logic.sh
 

@@ -1,7 +1,7 @@
 #!/bin/sh
 set -u
 
-out=${SIGNOFF_DIR:-build/logic}
+out=${SIGNOFF_DIR:-build/trim_logic}
 mkdir -p "$out"
 rm -f "$out/logic_tb.vvp" "$out/logic.log"
 

@@ -93,7 +93,7 @@ def main():
             raise FlowError(f"{name} is not set")
 
     # The flow's make is incremental, so every run starts from an empty folder.
-    work = Path(os.environ.get("SIGNOFF_DIR", "build/flow")).resolve() / "orfs"
+    work = Path(os.environ.get("SIGNOFF_DIR", "build/trim_flow")).resolve() / "orfs"
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
 
