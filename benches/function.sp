@@ -30,7 +30,8 @@ rdrv_trim1 logic_trim1 trim1 500
 rdrv_trim0 logic_trim0 trim0 500
 
 * RESET
-vrst rsts 0 pwl(0 0 {2*period-t0} 0 {2*period-t0+0.1n} {vdd})
+* released 9.5 ns after a phi1 rise, clear of the logic's clock edge as the flow's constraints assume
+vrst rsts 0 pwl(0 0 {2*period-t0+10n} 0 {2*period-t0+10.1n} {vdd})
 rrst rsts rst_n 100
 
 * INPUT
