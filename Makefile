@@ -59,12 +59,11 @@ typical: setup all
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 
 # C_U CHOICE
-# small-signal values from the ota_op bench at tt into the transfer-function model; the bench reads
-# devices by their schematic names, so it runs on the schematic OTA
-cu-choice: setup | build
-	$(SIGNOFF) sim $(CONFIG) ota_op --corner tt --schematic -j 1 --out build/cu_choice
-	grep -E '^[a-z0-9_]+ = ' build/cu_choice/spec/ota_op/tt/run.log > build/cu_choice/op.txt
-	$(PYTHON) model/ota_tf.py build/cu_choice/op.txt --cs 268.8e-15 --cnext 660e-15
+# the pz bench at tt measures the OTA's small-signal values and the stage's loads on the extracted
+# OTA, and the transfer-function module writes the C_U trade from them
+cu-choice: setup all | build
+	$(SIGNOFF) sim $(CONFIG) pz --corner tt -j 1 --out build/cu_choice
+	$(PYTHON) model/ota_tf.py build/cu_choice/spec/pz/tt/ota_small_signal.txt
 
 # C_U SWEEP
 # loop and settle at each C_U with the array rebalanced, in copies of the tree under build/cu_sweep

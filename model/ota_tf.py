@@ -5,46 +5,62 @@ import sys
 from dataclasses import dataclass, replace
 
 import numpy as np
+from numpy.polynomial import Polynomial
 
 TWO_PI = 2.0 * math.pi
-OMEGA_SCALE = 1e9  # rad/s, roots are taken in s / OMEGA_SCALE to keep the companion matrix balanced
+OMEGA_SCALE = 1e9  # rad/s; polynomials are kept in x = s / OMEGA_SCALE so their roots stay well conditioned
 
-REQUIRED_KEYS = ("gm1", "gds1", "gm3", "gds3", "gmb3", "gm5", "gds5", "gm7", "gds7",
-                 "cgd1", "cgs1", "cp", "cout")
-OPTIONAL_KEYS = ("cs", "cf", "cd", "cu", "cnext", "cwire", "gmb5")
-ZERO_ALLOWED = ("gmb3", "gmb5", "cwire", "cu", "cd")
-
-DEFAULT_CS = 250e-15
-DEFAULT_CNEXT = 560e-15
 DEFAULT_PM = 65.0
+SWEEP_UNITS = (0, 1, 2, 3, 4)
+
+# name in the values file, field, may be zero
+VALUE_KEYS = (
+    ("gm1", "gm1", False), ("ro1", "ro1", False), ("gm3", "gm3", False), ("ro3", "ro3", False),
+    ("r_d", "r_d", False), ("cgd1", "cgd1", False), ("cp", "cp", False), ("cout", "cout", False),
+    ("cgs1", "cgs1", False), ("cq1", "cq1", True), ("cq3", "cq3", True), ("cpo", "cpo", True),
+    ("r_q", "r_q", False), ("c_q", "c_q", False), ("ro5", "ro5", False), ("cu", "cu", False),
+)
+STAGE_KEYS = ("cf", "c_x", "c_b", "r_f", "c_fo", "c_o", "next_c0", "next_c1", "next_r1", "next_c2", "next_r2",
+              "c_array_x", "c_array_o", "c_rest_x", "c_rest_o", "cs_units", "cf_units", "cd_units")
+SIGNED_KEYS = ("c_fo",)
 
 
-class OpFileError(Exception):
+class ValuesError(Exception):
     pass
 
 
 # SMALL-SIGNAL OTA
+# Equations are numbered as in "The Pole-zero Doublet: a Cascode Operational Amplifier with Cross
+# Coupled Capacitor", Sections II and III.
 
 @dataclass(frozen=True)
 class Ota:
+    """Half circuit of Fig. 3 of the paper: gate X, cascode node P, output O, with C_U to the other output.
+
+    cq1 and cq3 are the drains' shares of the channel charge of M1 and M3 (a current into the drain
+    that follows the gate of M1 and the source of M3). Fig. 3 has neither; ngspice's BSIM4 gives the
+    drain 40 % of the channel charge, and with an 0.8 um cascode the second moves the zero pair.
+    """
     gm1: float
     ro1: float
-    gm3: float  # gmb3 folded in
+    gm3: float  # gmb3 folded in, as the footnote to equation 5 says
     ro3: float
-    gm5: float  # gmb5 folded in
-    ro5: float
-    gm7: float
-    ro7: float
-    cgd1: float
-    cp: float  # node P without Cgd1
+    r_d: float  # cascode load
+    cgd1: float  # gate-drain overlap of M1, alike from both ends
+    cp: float  # node P to ground
+    cout: float  # output to ground, without C_U and the load
+    cu: float
+    cgs1: float = 0.0  # gate to ground
+    cq1: float = 0.0
+    cq3: float = 0.0
+    cpo: float = 0.0  # node P to the output
+    r_q: float = math.inf  # load node Q of equation 1
+    c_q: float = 0.0
+    ro5: float = math.inf
 
     @property
     def r_cas(self):
         return self.gm3 * self.ro3 * self.ro1
-
-    @property
-    def r_d(self):
-        return self.gm5 * self.ro5 * self.ro7 + self.ro5 + self.ro7
 
     @property
     def r_out(self):
@@ -52,83 +68,119 @@ class Ota:
 
     @property
     def cx(self):
-        return self.cp + self.cgd1
+        """C_P + C_GD1 of equation 5, node P's capacitance with the output held."""
+        return self.cp + self.cgd1 + self.cpo
 
 
 @dataclass(frozen=True)
 class Stage:
-    cs: float
-    cf: float
-    cd: float
-    cu: float
-    cin: float  # Cgs1 plus wiring at the summing node, Cgd1 excluded
-    cload: float  # next stage plus output parasitic
+    """The stage's network in phi2 around one half of the OTA, from the summing node X to the output O.
 
-    def input_total(self, ota):
-        return self.cin + ota.cgd1
+    Cf runs from X to its bottom plate B, which the feedback switch (r_f with c_fo across it) joins
+    to O. The next stage samples O through its own switches, so it is a direct capacitance and
+    branches of a capacitance behind a resistance.
+    """
+    cf: float
+    cs: float  # input step enters through Cs
+    c_x: float  # X to ground: Cs, Cd, array parasitics, top-plate switch, wires
+    c_b: float  # B to ground: Cf's bottom plate, sampling gate and dummies
+    r_f: float
+    c_fo: float
+    c_o: float  # O to ground: resets, CMFB sense, sub-ADC, wires
+    next_direct: float
+    next_branches: tuple  # (capacitance, resistance) pairs
+    cu: float
 
     def beta(self, ota):
-        return (self.cf - self.cu) / (self.cs + self.cf + self.cd + self.cu + self.input_total(ota))
-
-    def ota_load(self, ota):
-        rest = self.cs + self.cd + self.input_total(ota)
-        return self.cload + self.cf * rest / (self.cf + rest)
+        total = self.c_x + self.cf + self.cu + ota.cgs1 + ota.cgd1
+        return (self.cf - self.cu) / total
 
 
-def charge_balance_stage(cs, cu, cin, cload):
-    return Stage(cs=cs, cf=cs + 2.0 * cu, cd=cu, cu=cu, cin=cin, cload=cload)
+def stage_from_values(values, cu_units=None):
+    """Stage from the pz bench's figures; cu_units rebalances the array for another C_U.
+
+    The product has C_U = Cd, so one unit of C_U is the OTA's measured C_U over Cd's units. The
+    array's parasitics scale with its units (Cf = Cs + 2 C_U, Cd = C_U), and the next stage is a
+    copy of this array, so its branches grow alike behind the same switches.
+    """
+    cs_units, cf_units, cd_units = values["cs_units"], values["cf_units"], values["cd_units"]
+    if cd_units < 1:
+        raise ValuesError("the array has no Cd, so one unit of C_U is not known")
+    if cu_units is None:
+        cu_units = cd_units
+    per_f = values["cf"] / cf_units
+    per_x = values["c_array_x"] / (cs_units + cf_units + cd_units)
+    per_bottom = (values["c_array_o"] - values["cf"]) / cf_units
+    added_units = 2 * (cu_units - cd_units)
+    grow = (cs_units + cf_units + added_units) / (cs_units + cf_units)
+    branches = tuple((values[f"next_c{index}"] * grow, values[f"next_r{index}"]) for index in (1, 2))
+    return Stage(cf=per_f * (cf_units + added_units), cs=per_f * cs_units,
+                 c_x=values["c_x"] + per_x * 1.5 * added_units - per_f * added_units,
+                 c_b=values["c_b"] + per_bottom * added_units,
+                 r_f=values["r_f"], c_fo=values["c_fo"], c_o=values["c_o"],
+                 next_direct=values["next_c0"], next_branches=branches,
+                 cu=cu_units * values["cu"] / cd_units)
+
+
+def floating_load(values):
+    """Load on the output in the pz deck: the array with the rest of the stage lumped at its lowest
+    frequency on each node, and the summing node left floating."""
+    c_x = values["c_array_x"] + values["c_rest_x"]
+    c_o = values["c_array_o"] + values["c_rest_o"]
+    return c_o - values["cf"] ** 2 / c_x
+
+
+def ota_with_cu(ota, cu):
+    return replace(ota, cu=cu)
 
 
 # RATIONAL FUNCTIONS IN s
 
-def _trim_leading(coeffs, relative=1e-12):
-    coeffs = np.asarray(coeffs, dtype=float)
-    peak = np.max(np.abs(coeffs)) if coeffs.size else 0.0
-    index = 0
-    while index < coeffs.size - 1 and abs(coeffs[index]) <= relative * peak:
-        index += 1
-    return coeffs[index:]
+def admittance(conductance, capacitance):
+    return Polynomial([conductance, capacitance * OMEGA_SCALE])
 
 
-def _to_normalized(coeffs):
-    coeffs = np.asarray(coeffs, dtype=float)
-    degree = coeffs.size - 1
-    return coeffs * OMEGA_SCALE ** np.arange(degree, -1, -1, dtype=float)
-
-
-def _from_normalized(coeffs):
-    coeffs = np.asarray(coeffs, dtype=float)
-    degree = coeffs.size - 1
-    return coeffs / OMEGA_SCALE ** np.arange(degree, -1, -1, dtype=float)
-
-
-def poly_roots(coeffs):
-    scaled = _trim_leading(_to_normalized(coeffs))
-    if scaled.size < 2:
-        return np.zeros(0, dtype=complex)
-    roots = np.roots(scaled / np.max(np.abs(scaled))) * OMEGA_SCALE
-    return np.array(sorted(roots.astype(complex), key=lambda r: (abs(r), -r.imag)))
-
-
-@dataclass
 class Rational:
-    num: np.ndarray  # highest power first
-    den: np.ndarray
+    """num / den, both polynomials in x = s / OMEGA_SCALE."""
+
+    def __init__(self, num, den):
+        self.num = num
+        self.den = den
 
     def __call__(self, s):
-        return np.polyval(self.num, s) / np.polyval(self.den, s)
+        x = np.asarray(s) / OMEGA_SCALE
+        return self.num(x) / self.den(x)
 
-    @property
-    def zeros(self):
-        return poly_roots(self.num)
+    @staticmethod
+    def _roots(poly):
+        poly = poly.trim(tol=1e-300)
+        coef = poly.coef
+        peak = np.max(np.abs(coef))
+        while coef.size > 1 and abs(coef[-1]) <= 1e-12 * peak:
+            coef = coef[:-1]
+        if coef.size < 2:
+            return np.zeros(0, dtype=complex)
+        roots = Polynomial(coef).roots().astype(complex) * OMEGA_SCALE
+        return np.array(sorted(roots, key=lambda r: (abs(r), -r.imag)))
 
     @property
     def poles(self):
-        return poly_roots(self.den)
+        return self._roots(self.den)
+
+    @property
+    def zeros(self):
+        return self._roots(self.num)
 
     @property
     def dc(self):
-        return self.num[-1] / self.den[-1]
+        return self.num.coef[0] / self.den.coef[0]
+
+
+def rational_from_s(num_s, den_s):
+    """Coefficients in s, lowest power first, to a Rational in x."""
+    scale = OMEGA_SCALE ** np.arange(max(len(num_s), len(den_s)))
+    return Rational(Polynomial(np.asarray(num_s) * scale[:len(num_s)]),
+                    Polynomial(np.asarray(den_s) * scale[:len(den_s)]))
 
 
 def _root_phase_deg(root, omega):
@@ -138,7 +190,7 @@ def _root_phase_deg(root, omega):
 
 
 def phase_shift_deg(h, omega):
-    """Phase of h(j omega) relative to its DC phase, continuous in omega."""
+    """Phase of h(j omega) against its DC phase, continuous in omega."""
     omega = np.asarray(omega, dtype=float)
     total = np.zeros_like(omega)
     for zero in h.zeros:
@@ -168,26 +220,50 @@ def crossover(h):
 
 
 def phase_margin_deg(loop, omega):
-    """The loop must be negative feedback at DC. The sign of its gain is not used."""
+    """The loop must be negative feedback at DC; the sign of its gain is not used."""
     return 180.0 + float(phase_shift_deg(loop, omega))
 
 
-# EQUATION 5 AND ITS APPROXIMATIONS
+# EQUATION 5
 
 def eq5(ota, cl, cu):
-    rd, rcas, ro1, ro3, cx = ota.r_d, ota.r_cas, ota.ro1, ota.ro3, ota.cx
-    num = np.array([
-        -rd * ro3 * ro1 * cu * cx,
-        -(rd * rcas * (cu - ota.cgd1) + rd * (ro3 + ro1) * cu),
-        -ota.gm1 * rd * rcas,
-    ])
-    den = np.array([
-        rd * ro3 * ro1 * (cu + cl) * cx,
-        rd * rcas * (cu + cl) + rd * ro1 * cx,
-        rcas + rd,
-    ])
+    """Equation 5 as published, C_GD1 the overlap alone; cl is everything on the output but C_U."""
+    rd, rcas, ro1, ro3 = ota.r_d, ota.r_cas, ota.ro1, ota.ro3
+    cx = ota.cx
+    num = [-ota.gm1 * rd * rcas,
+           -(rd * rcas * (cu - ota.cgd1) + rd * (ro3 + ro1) * cu),
+           -rd * ro3 * ro1 * cu * cx]
+    den = [rcas + rd,
+           rd * rcas * (cu + cl) + rd * ro1 * cx,
+           rd * ro3 * ro1 * (cu + cl) * cx]
+    return rational_from_s(num, den)
+
+
+def fig3_admittances(ota, load, cu):
+    """Node admittances of Fig. 3 with the channel charge, Y[a][b] the current into a per volt at b."""
+    g1, g3 = 1.0 / ota.ro1, 1.0 / ota.ro3
+    return {
+        "px": admittance(ota.gm1, -(ota.cgd1 + ota.cq1)),
+        "pp": admittance(g1 + g3 + ota.gm3, ota.cx),
+        "po": admittance(-g3, -ota.cpo),
+        "op": admittance(-(ota.gm3 + g3), ota.cq3 - ota.cpo),
+        "oo": admittance(g3 + 1.0 / ota.r_d, ota.cout + ota.cpo + cu + load),
+        "ox": admittance(0.0, cu),
+    }
+
+
+def transfer(ota, load, cu):
+    """vO / vin of Fig. 3 driven at the gate with load on the output, without the approximations of equation 5.
+
+    With cq1 = cq3 = cpo = 0 and R_CAS taken as gm3 ro3 ro1 this is equation 5.
+    """
+    y = fig3_admittances(ota, load, cu)
+    num = y["op"] * y["px"] - y["pp"] * y["ox"]
+    den = y["pp"] * y["oo"] - y["po"] * y["op"]
     return Rational(num, den)
 
+
+# EQUATIONS 6 TO 10 AND 3, 4
 
 def approximations(ota, cl, cu):
     """Signed root locations in rad/s from equations 6 to 10."""
@@ -202,37 +278,36 @@ def approximations(ota, cl, cu):
     }
     if cu > 0.0:
         x = -ota.gm3 / (2.0 * cx)
-        radicand = ota.gm3 * (ota.gm3 - 4.0 * ota.gm1 * cx / cu)
-        y = np.sqrt(complex(radicand)) / (2.0 * cx)
-        result["z_eq10"] = (x + y, x - y) if radicand >= 0.0 else (complex(x, abs(y.imag)), complex(x, -abs(y.imag)))
+        y = np.sqrt(complex(ota.gm3 * (ota.gm3 - 4.0 * ota.gm1 * cx / cu))) / (2.0 * cx)
+        result["z_eq10"] = (x + y, x - y) if y.imag == 0.0 else (complex(x, abs(y.imag)), complex(x, -abs(y.imag)))
     return result
 
 
-def ota_nodal(ota, cl, cu):
-    """Equation 5's circuit solved exactly (nodes P and O, ideal input)."""
-    g1, g3, gd = 1.0 / ota.ro1, 1.0 / ota.ro3, 1.0 / ota.r_d
-    w = OMEGA_SCALE
-    matrix = [
-        [np.array([ota.cx * w, g1 + g3 + ota.gm3]), np.array([0.0, -g3])],
-        [np.array([0.0, -(ota.gm3 + g3)]), np.array([(cl + cu) * w, gd + g3])],
-    ]
-    drive = [np.array([ota.cgd1 * w, -ota.gm1]), np.array([-cu * w, 0.0])]
-    num = _poly_det([[matrix[0][0], drive[0]], [matrix[1][0], drive[1]]])
-    den = _poly_det(matrix)
-    return Rational(_from_normalized(num), _from_normalized(den))
+def load_doublet(ota, cl, cu):
+    """Pole and zero of the cascode load, equations 3 and 4, in rad/s."""
+    zero = -1.0 / (ota.r_q * ota.c_q)
+    return zero - 1.0 / (ota.ro5 * (cu + cl)), zero
 
+
+# EQUATIONS 11 TO 14
 
 def eq13_cu(cl, pm_deg):
     return -cl / (math.tan(math.radians(pm_deg - 180.0)) + 1.0)
 
 
-def eq14_phase_margin_deg(ota, cu, omega):
-    rd, rcas, ro1, ro3, cx = ota.r_d, ota.r_cas, ota.ro1, ota.ro3, ota.cx
-    alpha = -rd * ro3 * ro1 * cu * cx
-    beta_n = -rd * rcas * (cu - ota.cgd1)
+def _eq14_terms(ota, cu):
+    """alpha, beta and gamma of the numerator of equation 5 as Section III writes them, and omega_p2."""
+    rd, rcas, ro1, ro3 = ota.r_d, ota.r_cas, ota.ro1, ota.ro3
+    alpha = -rd * ro3 * ro1 * cu * ota.cx
+    beta = -rd * rcas * (cu - ota.cgd1)
     gamma = -ota.gm1 * rd * rcas
-    omega_p2 = (ota.gm3 * ro1 + 1.0) / (ro1 * cx)
-    lead = math.degrees(math.atan2(beta_n * omega / gamma, 1.0 - alpha * omega ** 2 / gamma))
+    omega_p2 = (ota.gm3 * ro1 + 1.0) / (ro1 * ota.cx)
+    return alpha, beta, gamma, omega_p2
+
+
+def eq14_phase_margin_deg(ota, cu, omega):
+    alpha, beta, gamma, omega_p2 = _eq14_terms(ota, cu)
+    lead = math.degrees(math.atan2(beta * omega / gamma, 1.0 - alpha * omega ** 2 / gamma))
     return 90.0 + lead - math.degrees(math.atan(omega / omega_p2))
 
 
@@ -241,7 +316,7 @@ def eq14_cu(ota, pm_deg, omega_of_cu, start):
 
     Returns (cu, converged). A negative cu means the target is met without C_U.
     """
-    omega_p2 = (ota.gm3 * ota.ro1 + 1.0) / (ota.ro1 * ota.cx)
+    _, _, _, omega_p2 = _eq14_terms(ota, 1.0)
     ratio = ota.ro1 * ota.ro3 / ota.r_cas
     cu = start
     for _ in range(200):
@@ -257,93 +332,86 @@ def eq14_cu(ota, pm_deg, omega_of_cu, start):
     return cu, False
 
 
-def ota_summary(ota, cl, cu):
-    h = eq5(ota, cl, cu)
-    loop = Rational(-h.num, h.den)
-    omega_u = crossover(loop)
-    return {
-        "tf": h,
-        "dc_gain": abs(h.dc),
-        "omega_u": omega_u,
-        "pm_deg": phase_margin_deg(loop, omega_u) if omega_u else None,
-    }
-
-
 # STAGE LOOP (NODES X, P, O OF THE HALF CIRCUIT)
 
-def _poly_det(matrix):
-    size = len(matrix)
-    if size == 1:
-        return np.asarray(matrix[0][0], dtype=float)
-    total = np.zeros(1)
-    for column in range(size):
+def _det(matrix):
+    if len(matrix) == 1:
+        return matrix[0][0]
+    total = Polynomial([0.0])
+    for column in range(len(matrix)):
         minor = [row[:column] + row[column + 1:] for row in matrix[1:]]
-        term = np.polymul(matrix[0][column], _poly_det(minor))
-        total = np.polyadd(total, term) if column % 2 == 0 else np.polysub(total, term)
+        term = matrix[0][column] * _det(minor)
+        total = total + term if column % 2 == 0 else total - term
     return total
 
 
 # The summing node has no conductance to ground, so both determinants carry a root at s = 0.
 def _strip_origin(num, den):
-    num, den = np.asarray(num, float), np.asarray(den, float)
-    for _ in range(len(den)):
-        if len(num) < 2 or len(den) < 2:
-            break
-        if abs(num[-1]) > 1e-14 * np.max(np.abs(num)) or abs(den[-1]) > 1e-14 * np.max(np.abs(den)):
-            break
-        num, den = num[:-1], den[:-1]
-    return num, den
+    num, den = num.coef, den.coef
+    while (len(num) > 1 and len(den) > 1 and abs(num[0]) <= 1e-14 * np.max(np.abs(num))
+           and abs(den[0]) <= 1e-14 * np.max(np.abs(den))):
+        num, den = num[1:], den[1:]
+    return Polynomial(num), Polynomial(den)
 
 
-def _stage_matrices(ota, stage, with_gm1=True):
-    g1, g3, gd = 1.0 / ota.ro1, 1.0 / ota.ro3, 1.0 / ota.r_d
-    x, p, o = 0, 1, 2
-    conductance = np.zeros((3, 3))
-    capacitance = np.zeros((3, 3))
+def _stage_matrix(ota, stage, with_gm1):
+    """Rows X, P, O, B of the half circuit; row O is multiplied through by the next stage's denominator."""
+    g1, g3 = 1.0 / ota.ro1, 1.0 / ota.ro3
+    cu, cf = stage.cu, stage.cf
 
-    # M1, cascode, load
-    if with_gm1:
-        conductance[p, x] = ota.gm1
-    conductance[p, p] = g1 + g3 + ota.gm3
-    conductance[p, o] = -g3
-    conductance[o, p] = -(ota.gm3 + g3)
-    conductance[o, o] = gd + g3
+    # next stage: s C0 + sum of s C / (1 + s R C), over a common denominator
+    poles = [admittance(1.0, resistance * capacitance) for capacitance, resistance in stage.next_branches]
+    den = Polynomial([1.0])
+    for pole in poles:
+        den = den * pole
+    num = admittance(0.0, stage.next_direct) * den
+    for index, (capacitance, _) in enumerate(stage.next_branches):
+        term = admittance(0.0, capacitance)
+        for other, pole in enumerate(poles):
+            if other != index:
+                term = term * pole
+        num = num + term
 
-    # C_U returns from the opposite output, so it enters as -C_U between X and O
-    capacitance[x, x] = stage.cs + stage.cd + stage.cf + stage.cu + stage.input_total(ota)
-    capacitance[x, p] = capacitance[p, x] = -ota.cgd1
-    capacitance[x, o] = capacitance[o, x] = stage.cu - stage.cf
-    capacitance[p, p] = ota.cx
-    capacitance[o, o] = stage.cload + stage.cf + stage.cu
-
-    return [[np.array([capacitance[i, j] * OMEGA_SCALE, conductance[i, j]]) for j in range(3)]
-            for i in range(3)]
+    # C_U returns from the other output, so it enters as -C_U between X and O
+    switch = admittance(1.0 / stage.r_f, stage.c_fo)
+    o_self = admittance(g3 + 1.0 / ota.r_d, ota.cout + ota.cpo + cu + stage.c_o) + switch
+    drive = admittance(ota.gm1, -(ota.cgd1 + ota.cq1)) if with_gm1 else admittance(0.0, -ota.cgd1)
+    zero = Polynomial([0.0])
+    matrix = [
+        [admittance(0.0, stage.c_x + cf + cu + ota.cgs1 + ota.cgd1), admittance(0.0, -ota.cgd1),
+         admittance(0.0, cu), admittance(0.0, -cf)],
+        [drive, admittance(g1 + g3 + ota.gm3, ota.cx), admittance(-g3, -ota.cpo), zero],
+        [admittance(0.0, cu) * den, admittance(-(ota.gm3 + g3), ota.cq3 - ota.cpo) * den, o_self * den + num,
+         -switch * den],
+        [admittance(0.0, -cf), zero, -switch, admittance(0.0, cf + stage.c_b) + switch],
+    ]
+    return matrix, (Polynomial([1.0]), Polynomial([1.0]), den, Polynomial([1.0]))
 
 
 def _replace_column(matrix, column, entries):
-    return [row[:column] + [entries[i]] + row[column + 1:] for i, row in enumerate(matrix)]
+    return [row[:column] + [entries[index]] + row[column + 1:] for index, row in enumerate(matrix)]
 
 
 def stage_loop(ota, stage):
-    """Return ratio of gm1, and the closed loop from a step through Cs to the output.
+    """Return ratio of M1's drain current, and the closed loop from a step through Cs to the output.
 
-    The loop is broken at the controlling voltage of gm1, which keeps every capacitive load in place.
-    The feedforward through Cf - C_U is then a right-half-plane zero of the closed loop, not of T.
+    The loop is broken at the gate voltage that controls M1's drain current (gm1 and the drain's
+    share of the channel charge), which keeps every capacitive load in place. The feedforward
+    through Cf - C_U is then a right-half-plane zero of the closed loop, not of T.
     """
-    killed = _stage_matrices(ota, stage, with_gm1=False)
-    injection = [np.array([0.0]), np.array([-ota.gm1]), np.array([0.0])]
-    loop_num, loop_den = _strip_origin(-_poly_det(_replace_column(killed, 0, injection)), _poly_det(killed))
+    killed, _ = _stage_matrix(ota, stage, with_gm1=False)
+    injection = [Polynomial([0.0]), -admittance(ota.gm1, -ota.cq1), Polynomial([0.0]), Polynomial([0.0])]
+    loop_num, loop_den = _strip_origin(-_det(_replace_column(killed, 0, injection)), _det(killed))
 
-    closed = _stage_matrices(ota, stage, with_gm1=True)
-    source = [np.array([stage.cs * OMEGA_SCALE, 0.0]), np.array([0.0]), np.array([0.0])]
-    closed_num, closed_den = _strip_origin(_poly_det(_replace_column(closed, 2, source)), _poly_det(closed))
+    closed, scales = _stage_matrix(ota, stage, with_gm1=True)
+    source = [admittance(0.0, stage.cs) * scales[0], Polynomial([0.0]), Polynomial([0.0]), Polynomial([0.0])]
+    closed_num, closed_den = _strip_origin(_det(_replace_column(closed, 2, source)), _det(closed))
 
-    loop = Rational(_from_normalized(loop_num), _from_normalized(loop_den))
-    closed_loop = Rational(_from_normalized(closed_num), _from_normalized(closed_den))
+    loop = Rational(loop_num, loop_den)
     omega_c = crossover(loop)
     return {
         "loop": loop,
-        "closed": closed_loop,
+        "closed": Rational(closed_num, closed_den),
         "omega_c": omega_c,
         "pm_deg": phase_margin_deg(loop, omega_c) if omega_c else None,
     }
@@ -363,7 +431,8 @@ def settling_time(h, tolerance, points=20001):
         raise ValueError("repeated closed-loop poles, partial fractions do not apply")
 
     final = h.dc
-    residues = np.polyval(h.num, poles) / (poles * np.polyval(np.polyder(h.den), poles))
+    x = poles / OMEGA_SCALE
+    residues = h.num(x) / (h.den.deriv()(x) / OMEGA_SCALE) / poles
     bound = tolerance * abs(final)
 
     def error(t):
@@ -400,43 +469,30 @@ def settling_time(h, tolerance, points=20001):
 
 @dataclass
 class TradeRow:
+    units: int
     cu: float
     beta: float
     fc_hz: float
     pm_deg: float
-    pm_eq14_deg: float
     t01_s: float
     t02_s: float
-    p2: complex
-    doublet_zero: complex
     meets_2cgd1: bool
 
 
-def trade_row(ota, stage):
-    cl = stage.ota_load(ota)
-    result = stage_loop(ota, stage)
-    beta = stage.beta(ota)
-    h = eq5(ota, cl, stage.cu)
-    p2 = h.poles[-1]
-    zeros = h.zeros
-    doublet_zero = zeros[np.argmin(np.abs(zeros - p2))] if zeros.size else complex("nan")
+def trade_row(ota, values, units):
+    stage = stage_from_values(values, units)
+    result = stage_loop(ota_with_cu(ota, stage.cu), stage)
     omega_c = result["omega_c"]
     return TradeRow(
+        units=units,
         cu=stage.cu,
-        beta=beta,
+        beta=stage.beta(ota),
         fc_hz=omega_c / TWO_PI if omega_c else math.nan,
         pm_deg=result["pm_deg"] if omega_c else math.nan,
-        pm_eq14_deg=eq14_phase_margin_deg(ota, stage.cu, beta * ota.gm1 / (stage.cu + cl)),
         t01_s=settling_time(result["closed"], 1e-3),
         t02_s=settling_time(result["closed"], 2e-3),
-        p2=complex(p2),
-        doublet_zero=complex(doublet_zero),
-        meets_2cgd1=stage.cu >= 2.0 * ota.cgd1 * (1.0 - 1e-9),
+        meets_2cgd1=stage.cu >= 2.0 * (ota.cgd1 + ota.cq1) * (1.0 - 1e-9),
     )
-
-
-def trade_table(ota, cs, cin, cload, cu_values):
-    return [trade_row(ota, charge_balance_stage(cs, cu, cin, cload)) for cu in cu_values]
 
 
 def pick_extremes(rows):
@@ -451,37 +507,15 @@ def pick_extremes(rows):
     }
 
 
-def smallest_cu_for_pm(ota, cs, cin, cload, pm_target, cu_values):
-    """Smallest C_U on the grid's first crossing of the target, refined by bisection."""
-    def margin(cu):
-        pm = stage_loop(ota, charge_balance_stage(cs, cu, cin, cload))["pm_deg"]
-        return -math.inf if pm is None else pm
+# VALUES FILE
 
-    previous = None
-    for cu in sorted(cu_values):
-        if margin(cu) >= pm_target:
-            if previous is None:
-                return cu
-            low, high = previous, cu
-            for _ in range(50):
-                middle = 0.5 * (low + high)
-                if margin(middle) >= pm_target:
-                    high = middle
-                else:
-                    low = middle
-            return high
-        previous = cu
-    return None
-
-
-# OPERATING-POINT FILE
-
-def read_opfile(path):
+def read_values(path):
+    """'name = value' lines as the pz bench writes them; '#' starts a comment line."""
     try:
         with open(path, encoding="ascii", errors="replace") as handle:
             lines = handle.read().splitlines()
     except OSError as error:
-        raise OpFileError(f"cannot read {path}: {error.strerror}") from None
+        raise ValuesError(f"cannot read {path}: {error.strerror}") from None
 
     values = {}
     for number, line in enumerate(lines, start=1):
@@ -491,77 +525,59 @@ def read_opfile(path):
         name, separator, value = text.partition("=")
         name, value = name.strip().lower(), value.strip()
         if not separator or not name or not value or " " in name:
-            raise OpFileError(f"{path}:{number}: expected 'name = value', got {line.strip()!r}")
+            raise ValuesError(f"{path}:{number}: expected 'name = value', got {line.strip()!r}")
         try:
             number_value = float(value)
         except ValueError:
-            raise OpFileError(f"{path}:{number}: value of {name} is not a number: {value!r}") from None
+            raise ValuesError(f"{path}:{number}: value of {name} is not a number: {value!r}") from None
         if not math.isfinite(number_value):
-            raise OpFileError(f"{path}:{number}: value of {name} is not finite: {value!r}")
+            raise ValuesError(f"{path}:{number}: value of {name} is not finite: {value!r}")
         if name in values:
-            raise OpFileError(f"{path}:{number}: {name} is given twice")
+            raise ValuesError(f"{path}:{number}: {name} is given twice")
         values[name] = number_value
 
-    missing = [key for key in REQUIRED_KEYS if key not in values]
+    required = [key for key, _, _ in VALUE_KEYS] + list(STAGE_KEYS)
+    missing = [key for key in required if key not in values]
     if missing:
-        raise OpFileError(f"{path}: missing {', '.join(missing)}")
-    for key in REQUIRED_KEYS + OPTIONAL_KEYS:
-        if key not in values:
-            continue
-        if values[key] < 0.0 or (values[key] == 0.0 and key not in ZERO_ALLOWED):
-            raise OpFileError(f"{path}: {key} must be positive, got {values[key]:g}")
+        raise ValuesError(f"{path}: missing {', '.join(missing)}")
+    for key, _, zero_allowed in VALUE_KEYS:
+        if values[key] < 0.0 or (values[key] == 0.0 and not zero_allowed):
+            raise ValuesError(f"{path}: {key} must be positive, got {values[key]:g}")
+    for key in STAGE_KEYS:
+        if key not in SIGNED_KEYS and (values[key] < 0.0 or (values[key] == 0.0 and key not in ("cd_units", "c_rest_x"))):
+            raise ValuesError(f"{path}: {key} must be positive, got {values[key]:g}")
     return values
 
 
 def ota_from_values(values):
-    return Ota(
-        gm1=values["gm1"],
-        ro1=1.0 / values["gds1"],
-        gm3=values["gm3"] + values["gmb3"],
-        ro3=1.0 / values["gds3"],
-        gm5=values["gm5"] + values.get("gmb5", 0.0),
-        ro5=1.0 / values["gds5"],
-        gm7=values["gm7"],
-        ro7=1.0 / values["gds7"],
-        cgd1=values["cgd1"],
-        cp=values["cp"],
-    )
+    return Ota(**{field: values[key] for key, field, _ in VALUE_KEYS})
 
 
 # REPORT
 
-def _ghz(value):
-    value = complex(value) / TWO_PI / 1e9
-    if abs(value.imag) < 1e-9 * max(abs(value), 1e-30):
-        return f"{value.real:.2f}"
-    return f"{value.real:.2f}{value.imag:+.2f}j"
-
-
 def format_table(rows, pm_target):
-    header = (f"{'cu_ff':>6} {'beta':>6} {'fc_mhz':>7} {'pm_deg':>7} {'pm_eq14':>7} "
-              f"{'t01_ns':>7} {'t02_ns':>7} {'p2_ghz':>7} {'z_near_ghz':>14} {'2cgd1':>5}")
+    header = (f"{'units':>5} {'cu_ff':>6} {'beta':>6} {'fc_mhz':>7} {'pm_deg':>7} "
+              f"{'t01_ns':>7} {'t02_ns':>7} {'2cgd1':>5}")
     lines = [f"C_U trade at {pm_target:g} deg target (Cf = Cs + 2 C_U, Cd = C_U, linear settling, no slewing)",
              header]
     for row in rows:
         lines.append(
-            f"{row.cu * 1e15:6.1f} {row.beta:6.3f} {row.fc_hz / 1e6:7.1f} {row.pm_deg:7.1f} "
-            f"{row.pm_eq14_deg:7.1f} {row.t01_s * 1e9:7.2f} {row.t02_s * 1e9:7.2f} "
-            f"{_ghz(row.p2):>7} {_ghz(row.doublet_zero):>14} {'yes' if row.meets_2cgd1 else 'no':>5}")
+            f"{row.units:5d} {row.cu * 1e15:6.1f} {row.beta:6.3f} {row.fc_hz / 1e6:7.1f} {row.pm_deg:7.1f} "
+            f"{row.t01_s * 1e9:7.2f} {row.t02_s * 1e9:7.2f} {'yes' if row.meets_2cgd1 else 'no':>5}")
     picks = pick_extremes(rows)
     for label, key, text in (("best pm", "pm_best", lambda r: f"{r.pm_deg:.1f} deg"),
                              ("worst pm", "pm_worst", lambda r: f"{r.pm_deg:.1f} deg"),
                              ("fastest 0.2 %", "t02_best", lambda r: f"{r.t02_s * 1e9:.2f} ns"),
                              ("slowest 0.2 %", "t02_worst", lambda r: f"{r.t02_s * 1e9:.2f} ns")):
         row = picks[key]
-        lines.append(f"{label}: C_U = {row.cu * 1e15:.1f} fF, {text(row)}")
+        lines.append(f"{label}: {row.units} units, C_U = {row.cu * 1e15:.1f} fF, {text(row)}")
     return "\n".join(lines)
 
 
 def _root_lines(prefix, roots, count):
     lines = []
-    ordered = sorted(roots, key=lambda r: (abs(r), -r.imag))
     for index in range(count):
-        root = ordered[index] / TWO_PI if index < len(ordered) else complex("nan")
+        root = roots[index] / TWO_PI if index < len(roots) else complex("nan")
         lines.append(f"{prefix}{index + 1}_hz = {root.real:.6e}")
         lines.append(f"{prefix}{index + 1}_hz_im = {root.imag:.6e}")
     return lines
@@ -569,70 +585,45 @@ def _root_lines(prefix, roots, count):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Transfer function and C_U choice of the ronresidue OTA.")
-    parser.add_argument("opfile")
-    parser.add_argument("--cs", type=float)
-    parser.add_argument("--cf", type=float)
-    parser.add_argument("--cd", type=float)
-    parser.add_argument("--cu", type=float)
-    parser.add_argument("--cnext", type=float)
-    parser.add_argument("--cwire", type=float)
+    parser.add_argument("values", help="small-signal values written by the pz bench")
     parser.add_argument("--pm", type=float, default=DEFAULT_PM)
-    parser.add_argument("--cu-max", type=float, default=100e-15)
-    parser.add_argument("--cu-step", type=float, default=10e-15)
+    parser.add_argument("--units", type=int, default=max(SWEEP_UNITS))
     args = parser.parse_args(argv)
 
     try:
-        values = read_opfile(args.opfile)
-    except OpFileError as error:
+        values = read_values(args.values)
+    except ValuesError as error:
         print(f"ota_tf: error: {error}", file=sys.stderr)
         return 2
-    if args.cu_step <= 0.0 or args.cu_max <= 0.0:
-        print("ota_tf: error: --cu-max and --cu-step must be positive", file=sys.stderr)
+    if args.units < 1:
+        print("ota_tf: error: --units must be 1 or more", file=sys.stderr)
         return 2
-
-    def pick(name, default):
-        given = getattr(args, name)
-        return given if given is not None else values.get(name, default)
 
     ota = ota_from_values(values)
-    cs = pick("cs", DEFAULT_CS)
-    cin = values["cgs1"] + pick("cwire", 0.0)
-    cload = pick("cnext", DEFAULT_CNEXT) + values["cout"]
-
-    # scan and choice
-    steps = int(round(args.cu_max / args.cu_step))
-    cu_values = [index * args.cu_step for index in range(steps + 1)]
-    rows = trade_table(ota, cs, cin, cload, cu_values)
-    cu_loop = smallest_cu_for_pm(ota, cs, cin, cload, args.pm, cu_values)
-    cu_chosen = max(cu_loop, 2.0 * ota.cgd1) if cu_loop is not None else None
-
-    def loop_omega(cu):
-        stage = charge_balance_stage(cs, cu, cin, cload)
-        return stage.beta(ota) * ota.gm1 / (cu + stage.ota_load(ota))
-
-    cu_eq14, converged = eq14_cu(ota, args.pm, loop_omega, 2.0 * ota.cgd1)
-    cl_nominal = charge_balance_stage(cs, 2.0 * ota.cgd1, cin, cload).ota_load(ota)
-
-    # evaluated point
-    cu_used = pick("cu", cu_chosen if cu_chosen is not None else cu_values[-1])
-    stage = replace(charge_balance_stage(cs, cu_used, cin, cload),
-                    cf=pick("cf", cs + 2.0 * cu_used), cd=pick("cd", cu_used))
-    if stage.cf <= stage.cu:
-        print("ota_tf: error: Cf must be larger than C_U", file=sys.stderr)
-        return 2
-    cl = stage.ota_load(ota)
-    own = ota_summary(ota, cl, stage.cu)
-    loop = stage_loop(ota, stage)
-    approx = approximations(ota, cl, stage.cu)
-    poles, zeros = own["tf"].poles, own["tf"].zeros
-
+    rows = [trade_row(ota, values, units) for units in range(args.units + 1)]
     print(format_table(rows, args.pm))
     print()
-    if cu_chosen is None:
-        print(f"no C_U up to {args.cu_max * 1e15:.0f} fF reaches {args.pm:g} deg at beta")
+
+    # choice: the smallest C_U that keeps the OTA's own zero off the right half plane with a margin
+    # of two over the gate-drain charge, among the rows that meet the margin target
+    feedforward = ota.cgd1 + ota.cq1
+    meeting = [row for row in rows if row.pm_deg >= args.pm and row.meets_2cgd1]
+    if meeting:
+        chosen = meeting[0]
+        print(f"chosen C_U = {chosen.units} units ({chosen.cu * 1e15:.1f} fF), the smallest of at least "
+              f"2 (Cgd1 + Cq1) = {2e15 * feedforward:.1f} fF that meets {args.pm:g} deg")
     else:
-        print(f"chosen C_U = {cu_chosen * 1e15:.2f} fF (loop model meets {args.pm:g} deg from "
-              f"{cu_loop * 1e15:.2f} fF, floor 2 Cgd1 = {2e15 * ota.cgd1:.2f} fF)")
+        print(f"no C_U up to {args.units} units reaches {args.pm:g} deg with C_U of at least "
+              f"2 (Cgd1 + Cq1) = {2e15 * feedforward:.1f} fF")
+
+    stage = stage_from_values(values)
+    load = floating_load(values)
+    cl = ota.cout + ota.cpo + load
+
+    def loop_omega(cu):
+        return stage.beta(ota) * ota.gm1 / (cu + cl)
+
+    cu_eq14, converged = eq14_cu(ota, args.pm, loop_omega, 2.0 * ota.cgd1)
     if cu_eq14 is None:
         print("equation 14 at beta has no solution for this target")
     else:
@@ -640,38 +631,26 @@ def main(argv=None):
         if cu_eq14 < 0.0:
             note += ", so the target is met without C_U"
         print(f"equation 14 at beta gives C_U = {cu_eq14 * 1e15:.2f} fF{note}")
-    print(f"equation 13 at {args.pm:g} deg gives C_U = {eq13_cu(cl_nominal, args.pm) * 1e15:.1f} fF; "
+    print(f"equation 13 at {args.pm:g} deg gives C_U = {eq13_cu(cl, args.pm) * 1e15:.1f} fF; "
           "it is the amplifier's own one-pole margin and is positive only between 90 and 135 deg")
     print()
 
-    report = [
-        ("cu_chosen_f", cu_chosen if cu_chosen is not None else math.nan),
-        ("cu_eq14_f", cu_eq14 if cu_eq14 is not None else math.nan),
-        ("cu_eq13_f", eq13_cu(cl_nominal, args.pm)),
-        ("cu_f", stage.cu), ("cf_f", stage.cf), ("cd_f", stage.cd), ("cs_f", stage.cs),
-        ("cl_f", cl), ("beta", stage.beta(ota)),
-        ("r_cas_ohm", ota.r_cas), ("r_d_ohm", ota.r_d), ("r_out_ohm", ota.r_out),
-        ("dc_gain_db", 20.0 * math.log10(own["dc_gain"])),
-        ("ugbw_hz", own["omega_u"] / TWO_PI if own["omega_u"] else math.nan),
-        ("ota_pm_deg", own["pm_deg"] if own["pm_deg"] is not None else math.nan),
-    ]
-    for name, value in report:
-        print(f"{name} = {value:.6e}" if name.endswith(("_f", "_ohm", "_hz")) else f"{name} = {value:.4f}")
-    for line in _root_lines("p", poles, 2) + _root_lines("z", zeros, 2):
+    # the product's own C_U and load
+    h = transfer(ota, load, ota.cu)
+    loop = stage_loop(ota, stage)
+    approx = approximations(ota, cl, ota.cu)
+    print(f"cl_f = {cl:.6e}")
+    print(f"beta = {stage.beta(ota):.4f}")
+    print(f"dc_gain_db = {20.0 * math.log10(abs(h.dc)):.4f}")
+    for line in _root_lines("p", h.poles, 2) + _root_lines("z", h.zeros, 2):
         print(line)
     print(f"p1_eq6_hz = {approx['p1_eq6'] / TWO_PI:.6e}")
     print(f"p2_eq7_hz = {approx['p2_eq7'] / TWO_PI:.6e}")
     print(f"z1_eq8_hz = {approx['z1_eq8'] / TWO_PI:.6e}")
-    print(f"z2_eq9_hz = {approx['z2_eq9'] / TWO_PI:.6e}")
-    if approx["z_eq10"] is not None:
-        print(f"z_eq10_hz = {approx['z_eq10'][0].real / TWO_PI:.6e}")
-        print(f"z_eq10_hz_im = {abs(approx['z_eq10'][0].imag) / TWO_PI:.6e}")
     omega_c = loop["omega_c"]
     print(f"loop_dc_gain_db = {20.0 * math.log10(abs(loop['loop'].dc)):.4f}")
     print(f"loop_fc_hz = {omega_c / TWO_PI if omega_c else math.nan:.6e}")
     print(f"pm_deg = {loop['pm_deg'] if loop['pm_deg'] is not None else math.nan:.4f}")
-    for line in _root_lines("cl_p", loop["closed"].poles, 2) + _root_lines("cl_z", loop["closed"].zeros, 2):
-        print(line)
     print(f"t01_ns = {settling_time(loop['closed'], 1e-3) * 1e9:.4f}")
     print(f"t02_ns = {settling_time(loop['closed'], 2e-3) * 1e9:.4f}")
     return 0
