@@ -32,4 +32,17 @@ The table below is from `make cu-sweep` on commit a055f3f, with the CMFB's error
 - The OTA's own zero, gm1/(C_U - Cgd1), stays in the left half plane only for C_U above Cgd1, and we want a margin of two. 2 Cgd1 is largest at ff_hot (16.27 fF), and one unit is 18.9 fF at the low capacitor corner, so one unit is the smallest C_U that keeps the zero in the left half plane with that margin at every corner.
 - Against the sweep on the passive CMFB and the 2/10 um sampling gates (commit ee82c05 and the change that drew the OTA), every crossover is 12 to 18 % lower, every settling time 0.2 to 1.5 ns longer and every margin 2 to 4 degrees lower. The wider sampling gates put their junctions on the Cf bottom plates, which sit on the outputs in phi2. The ranking of the C_U points is unchanged.
 
-The transfer-function model (`make cu-choice`, model/ota_tf.py on the ota_op bench at tt) puts the in-stage crossover at 269 MHz at tt, 2.3 times the 115.7 MHz of the one-unit point above, and has its margin rise with C_U. Its agreement with this sweep comes with the stage model.
+The transfer-function module follows the sweep. Fed with the pz bench's values of the schematic OTA at tt and ss_hot (tests/cases/pz_schematic_tt.txt and pz_schematic_ss_hot.txt, commit 2db294d), it gives the crossovers and margins below, within 4.7 % and 0.8 degrees of the bench, with both slopes of the bench's sign, and tests/test_ota_tf.py holds it to 10 % and 3 degrees. It used to put the crossover at 269 MHz at tt, 2.3 times the bench's, because it took a planned load of about 0.97 pF where the loop sees about 2.0 pF, and a planned gate capacitance that gave a beta of 0.405 (doc/failures/tf-model-crossover.md). Note that the pz bench finds 60 fF of gate-to-drain coupling in M1 at tt, channel charge included, so one unit of C_U leaves the OTA's own zero in the right half plane, and the third point of the reading above holds only for the 4 fF of Cgd1 from the operating point (doc/failures/tf-model-zero-pair.md).
+
+| C_U units | corner | module beta | module crossover MHz | bench crossover MHz | module margin deg | bench margin deg |
+|---|---|---|---|---|---|---|
+| 0 | tt | 0.378 | 132.5 | 126.6 | 83.9 | 83.8 |
+| 0 | ss_hot | 0.393 | 111.7 | 107.3 | 86.5 | 87.3 |
+| 1 | tt | 0.365 | 119.1 | 115.7 | 84.6 | 84.3 |
+| 1 | ss_hot | 0.378 | 99.4 | 97.0 | 87.2 | 87.7 |
+| 2 | tt | 0.354 | 108.3 | 106.7 | 85.3 | 84.9 |
+| 2 | ss_hot | 0.365 | 89.6 | 88.6 | 87.7 | 88.1 |
+| 3 | tt | 0.346 | 99.3 | 99.1 | 85.8 | 85.4 |
+| 3 | ss_hot | 0.355 | 81.6 | 81.8 | 88.1 | 88.6 |
+| 4 | tt | 0.339 | 91.7 | 92.7 | 86.2 | 85.9 |
+| 4 | ss_hot | 0.347 | 74.9 | 76.0 | 88.4 | 89.2 |
