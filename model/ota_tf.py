@@ -604,17 +604,19 @@ def main(argv=None):
     print(format_table(rows, args.pm))
     print()
 
-    # choice: the smallest C_U that keeps the OTA's own zero off the right half plane with a margin
-    # of two over the gate-drain charge, among the rows that meet the margin target
+    # choice: the smallest C_U that meets the margin target and keeps the OTA's own zero in the left
+    # half plane with a margin of two over the gate-drain coupling, channel charge included
     feedforward = ota.cgd1 + ota.cq1
-    meeting = [row for row in rows if row.pm_deg >= args.pm and row.meets_2cgd1]
-    if meeting:
-        chosen = meeting[0]
+    meeting = [row for row in rows if row.pm_deg >= args.pm]
+    if not meeting:
+        print(f"no C_U up to {args.units} units reaches {args.pm:g} deg")
+    elif not any(row.meets_2cgd1 for row in meeting):
+        print(f"{meeting[0].units} units reach {args.pm:g} deg, but no C_U up to {args.units} units is at least "
+              f"2 (Cgd1 + Cq1) = {2e15 * feedforward:.1f} fF, so the OTA's own zero stays in the right half plane")
+    else:
+        chosen = next(row for row in meeting if row.meets_2cgd1)
         print(f"chosen C_U = {chosen.units} units ({chosen.cu * 1e15:.1f} fF), the smallest of at least "
               f"2 (Cgd1 + Cq1) = {2e15 * feedforward:.1f} fF that meets {args.pm:g} deg")
-    else:
-        print(f"no C_U up to {args.units} units reaches {args.pm:g} deg with C_U of at least "
-              f"2 (Cgd1 + Cq1) = {2e15 * feedforward:.1f} fF")
 
     stage = stage_from_values(values)
     load = floating_load(values)
