@@ -611,7 +611,7 @@ def main(argv=None):
     if not meeting:
         print(f"no C_U up to {args.units} units reaches {args.pm:g} deg")
     elif not any(row.meets_2cgd1 for row in meeting):
-        print(f"{meeting[0].units} units reach {args.pm:g} deg, but no C_U up to {args.units} units is at least "
+        print(f"C_U of {meeting[0].units} units or more meets {args.pm:g} deg, but none up to {args.units} units is at least "
               f"2 (Cgd1 + Cq1) = {2e15 * feedforward:.1f} fF, so the OTA's own zero stays in the right half plane")
     else:
         chosen = next(row for row in meeting if row.meets_2cgd1)
