@@ -29,7 +29,7 @@ The table below is from `make cu-sweep` on commit a055f3f, with the CMFB's error
 
 - One unit lowers the crossover by 8.6 % at tt and 9.6 % at ss_hot against the rebalanced array without C_U, and costs 0.45 and 0.90 ns of settling. The phase margin moves by +0.5 and +0.4 degrees.
 - Each further unit costs about the same, so at this feedback factor C_U buys no phase worth its loss of beta.
-- The OTA's own zero, gm1/(C_U - Cgd1), was taken to stay in the left half plane for C_U above Cgd1, with a margin of two, and 2 Cgd1 from the operating point is largest at ff_hot (16.27 fF, table above), under one unit. The pz bench shows that this rule does not hold. The input device's drain carries a share of its channel charge, so the gate couples to the cascode node through about 60 fF at tt, and with one unit the OTA's zero pair lies in the right half plane (3.13 +- 1.68j GHz at tt, doc/pz.md). Moving it to the left half plane with the same margin would take about six units, and four units already settle in 15.9 ns at ss_hot here. We keep one unit, because the zero pair lies 25 to 30 times above the loop crossover and the loop bench's margin is measured with it.
+- The OTA's own zero, gm1/(C_U - Cgd1), was taken to stay in the left half plane for C_U above Cgd1, with a margin of two, and 2 Cgd1 from the operating point is largest at ff_hot (16.27 fF, table above), under one unit. The pz bench shows that this rule does not hold. The input device's drain carries a share of its channel charge, so the gate couples to the cascode node through about 60 fF at tt, and with one unit the OTA's zero pair lies in the right half plane (3.13 +- 1.68j GHz at tt, doc/pz.md). Moving it to the left half plane with the same margin would take about six units, and four units already settle in 15.9 ns at ss_hot here. We keep one unit, because the zero pair lies 25 to 31 times above the loop crossover and the loop bench's margin is measured with it.
 - Against the sweep on the passive CMFB and the 2/10 um sampling gates (commit ee82c05 and the change that drew the OTA), every crossover is 12 to 18 % lower, every settling time 0.2 to 1.5 ns longer and every margin 2 to 4 degrees lower. The wider sampling gates put their junctions on the Cf bottom plates, which sit on the outputs in phi2. The ranking of the C_U points is unchanged.
 
 The transfer-function module follows the sweep. Fed with the pz bench's values of the schematic OTA at tt and ss_hot (tests/cases/pz_schematic_tt.txt and pz_schematic_ss_hot.txt, commit 2db294d), it gives the crossovers and margins below, within 4.7 % and 0.8 degrees of the bench, with both slopes of the bench's sign, and tests/test_ota_tf.py holds it to 10 % and 3 degrees. It used to put the crossover at 269 MHz at tt, 2.3 times the bench's, because it took a planned load of about 0.97 pF where the loop sees about 2.0 pF, and a planned gate capacitance that gave a beta of 0.405 (doc/failures/tf-model-crossover.md). The channel-charge coupling that puts the OTA's zero pair in the right half plane is in doc/failures/tf-model-zero-pair.md.
