@@ -45,8 +45,8 @@ The plan was reviewed before and during the first build (DR-1 to DR-9, then R2-1
    * - DR-7
      - Equation 13 gives a negative C_U at 65 degrees; small C_U buys no phase at the stage's beta; Cgd1 of a wide pair exceeds C_U.
      - high
-     - model/ota_tf.py evaluates equation 5 inside the stage network. On the ota_op bench at tt it finds 65 degrees without C_U and sets C_U at the 2 Cgd1 floor (11.6 fF in the run on commit faa3f94), which one MIM unit (20.5 fF) covers. The loop bench reads 90 to 102 degrees.
-     - loop bench at every corner; ``make cu-sweep`` (R3-3). The pz row is pending.
+     - model/ota_tf.py evaluates equation 5 inside the stage network. On the ota_op bench at tt it finds 65 degrees without C_U and sets C_U at the 2 Cgd1 floor (11.6 fF in the run on commit faa3f94), which one MIM unit (20.5 fF) covers. The loop bench reads 90 to 102 degrees. The pz bench later showed that the floor itself does not hold, because the channel charge adds about 60 fF to Cgd1 (R3-3, ota_zero_lhp).
+     - loop bench at every corner; ``make cu-sweep`` (R3-3); tf_model.
    * - DR-8
      - AC decks pinned the CMFB node; phi2 summing nodes float; transients may start from a failed operating point.
      - high
@@ -85,8 +85,8 @@ The plan was reviewed before and during the first build (DR-1 to DR-9, then R2-1
    * - R3-3
      - One unit of C_U lowers the crossover by 10 to 12 % and buys less than a degree, against a rebalanced array without C_U; the module predicted a crossover 2.2 times the bench's.
      - high
-     - ``make cu-sweep`` regenerates the array at each C_U (Cf = Cs + 2 C_U, Cd = C_U; Cf = Cs and Cd = 0 at zero) and runs loop and settle at tt and ss_hot. One unit costs 9.4 % of crossover and 0.69 ns of settling at tt (10.8 % and 1.10 ns at ss_hot) and moves the margin by +0.7 and +0.3 degrees. C_U stays at one unit, the smallest that keeps the OTA zero in the left half plane with C_U above 2 Cgd1 at every corner (2 Cgd1 is 16.3 fF at ff_hot, one unit 18.9 fF at low capacitance). The module's agreement with the sweep comes with the stage model; until then its in-stage crossover was 2.2 times the bench's (269 MHz at tt from ``make cu-choice`` against 125 MHz on the loop bench with the extracted OTA).
-     - ``make cu-sweep``, recorded in doc/cu_sweep.md; the model comparison is pending (tf_model).
+     - ``make cu-sweep`` regenerates the array at each C_U (Cf = Cs + 2 C_U, Cd = C_U; Cf = Cs and Cd = 0 at zero) and runs loop and settle at tt and ss_hot. One unit costs 9.4 % of crossover and 0.69 ns of settling at tt (10.8 % and 1.10 ns at ss_hot) and moves the margin by +0.7 and +0.3 degrees. C_U stays at one unit. It was chosen as the smallest C_U above 2 Cgd1 from the operating point, but the pz bench later found that the input device's channel charge couples its gate to the cascode node through about 60 fF, so the OTA's own zero pair is in the right half plane with one unit (ota_zero_lhp, doc/cu_sweep.md). The module now takes the measured load and gate capacitance, and its in-stage crossover and margin are within 4.7 % and 0.8 degrees of the sweep at tt and ss_hot, with both slopes of the sweep's sign (doc/failures/tf-model-crossover.md).
+     - ``make cu-sweep``, recorded in doc/cu_sweep.md; tests/test_ota_tf.py against the sweep's figures; tf_model at every corner.
    * - R3-4
      - The settling had a slow component of 1.9 to 2.0 ns at ss_hot against 1.41 ns from the loop's crossover, and each output carried about 0.4 pF more than planned, much of it switch junctions.
      - high
@@ -155,8 +155,8 @@ The plan was reviewed before and during the first build (DR-1 to DR-9, then R2-1
    * - R6-2
      - The pz bench has no time bound, and a fit seeded from the module returns the module.
      - high
-     - Not built yet. Poles and zeros will run as separate .pz runs under a time-out, with an .ac fit to 100 GHz from starting values of its own as the fallback.
-     - tf_model, pending.
+     - The pz bench runs poles and zeros as two .pz runs of 2 minutes each, and fits the loaded OTA's .ac sweep to 100 GHz with five poles from starting values that come from the sweep itself, failing above 0.1 % rms. On the loaded OTA .pz has never given roots that return the sweep, so every found figure is a fit and is printed as one. The fit is tested on a known function with a doublet and a right-half-plane zero pair, started 2 times and 0.5 times off. The module agrees with the fit within 0.16 to 0.70 % (doc/pz.md). The closed stage's .pz was not run again (stage_pz).
+     - tf_model at every corner; tests/test_ratfit.py; the pz bench's minutes (10) and its time at tt (4.1 minutes, commit 2db294d).
    * - R6-3
      - Neither the CMFB's share of the load nor its sense capacitance can reach 20 dB of return ratio, because the tail in triode at ff_hot pulls on the output common mode through Cf and C_U.
      - high
@@ -165,8 +165,8 @@ The plan was reviewed before and during the first build (DR-1 to DR-9, then R2-1
    * - R6-4
      - The trim decision has about 0.4 ns of real timing that the flow can't see.
      - medium
-     - Not built yet. cmp's input delay in the SDC will come from the subadc bench's measured phi2-fall-to-cmp delay.
-     - flow_setup, pending with the logic flow.
+     - The subadc bench prints cmp_delay_ns, the worse edge from the phi2 fall to cmp, under a project row of 1.0 ns. It is 1.18 ns at ss_cold and 1.14 ns at ss_hot, and three changes to the gates around the comparator reached 1.06 ns, so that row stays open (doc/failures/cmp-delay-slow-corners.md). The flow's SDC puts cmp 40 - 1.5 + 1.18 ns after the phi1 rise. The trim logic now captures cmp in a flop with nothing before its input and acts on it a cycle later, keeping 34 cycles, because the first routed pass missed setup by 0.79 ns (doc/failures/cmp-capture-setup.md).
+     - flow_setup, flow_hold and flow_violations; cmp_delay at every corner; the logic bench's cases with CMP_DELAY at 1.45 ns.
    * - R6-5
      - A planted fault can't be caught through the model's rows as written.
      - high
