@@ -127,5 +127,21 @@ nyquist: setup all
 	done; \
 	exit $$status
 
+# DATASHEET CURVES
+# doc/plots/*.png from a sign-off run of the stage (RUN, by default the last make test), the
+# 64-sample offset run of make offset64 at tt, and the noise and near-Nyquist runs at tt made here;
+# the noise estimate is printed for the datasheet
+RUN ?= build/signoff/ronresidue
+
+datasheet: setup all
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
+	@test -d build/offset64_tt/spec/offset || { echo "error: no 64-sample offset run; run OFFSET64_CORNERS=tt make offset64"; exit 1; }
+	@test -d $(RUN)/spec/model/tt || { echo "error: no sign-off run in $(RUN); run make test"; exit 1; }
+	$(SIGNOFF) sim tools/datasheet.toml noise --corner tt -j 1 --out build/datasheet/noise
+	$(SIGNOFF) sim tools/nyquist.toml nyquist --corner tt -j 1 --out build/datasheet/nyquist
+	$(PYTHON) tools/datasheet_plots.py --run $(RUN) --offset build/offset64_tt \
+	  --nyquist build/datasheet/nyquist/spec/nyquist/tt --model $(RUN)/spec/model/tt \
+	  --noise build/datasheet/noise/spec/noise/tt
+
 clean:
 	rm -rf build

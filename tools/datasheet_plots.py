@@ -3,6 +3,7 @@
 import argparse
 import csv
 import glob
+import math
 import os
 import re
 import sys
@@ -14,7 +15,7 @@ import numpy  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from measure import gain, nyquist, settling  # noqa: E402
+from measure import gain, model_bench, model_fit, nyquist, settling  # noqa: E402
 from measure.fft import SpectrumError, analyse, read_record  # noqa: E402
 from measure.waveform import WaveformError, read_wrdata  # noqa: E402
 
@@ -174,12 +175,16 @@ def spectrum_db(samples):
     return 10 * numpy.log10(power / power.max())
 
 
-def plot_nyquist(nyquist_run, model_record, folder):
+def plot_nyquist(nyquist_run, model_run, folder):
     names = nyquist.NAMES
     time, signals = read_wrdata(need(os.path.join(nyquist_run, "nyquist.dat")), names)
     entries, _ = nyquist.record(time, signals, 48)
     circuit = [entry["estimate"] for entry in entries]
-    model = read_record(need(model_record))
+    vref = figures_of(os.path.join(model_run, "run.log")).get("vref_v")
+    if vref is None:
+        raise PlotError(f"no vref_v in {model_run}/run.log")
+    record = model_bench.tone_record(need(os.path.join(model_run, "model_corner", "nyquist.dat")), 48)
+    model = model_fit.plain(record, vref)
     figure, axis = plt.subplots(figsize=SIZE)
     for samples, label, marker in ((circuit, "transistors", "o"), (model, "model", "x")):
         figures = analyse(samples)
@@ -195,12 +200,38 @@ def plot_nyquist(nyquist_run, model_record, folder):
     save(figure, folder, "nyquist.png")
 
 
+# NOISE ESTIMATE
+# ngspice has no periodic noise analysis, so the stage's noise is estimated from the OTA's .noise
+# density and kT/C of the sampling capacitors, both referred to the stage input
+BOLTZMANN = 1.380649e-23
+UNIT_FF = 22.4                # MIM unit at tt (doc/cu_sweep.md)
+
+
+def noise_estimate(noise_run, run):
+    density = figures_of(os.path.join(noise_run, "run.log")).get("vn_nv_10meg")
+    loop = figures_of(os.path.join(run, "spec", "loop", "tt", "run.log"))
+    model = open(need(os.path.join(run, "spec", "model", "tt", "run.log"))).read()
+    units = re.search(r"array: Cs (\d+), Cf (\d+), Cd (\d+) units a side", model)
+    if density is None or "beta" not in loop or "fc_mhz" not in loop or not units:
+        raise PlotError("the noise estimate lacks the OTA density, the loop's beta and crossover or the array")
+    kelvin = 300.15
+    sampling = (int(units.group(1)) + int(units.group(2))) * UNIT_FF * 1e-15
+    ktc = 2 * BOLTZMANN * kelvin / sampling
+    ota = (density * 1e-9) ** 2 / loop["beta"] ** 2 * math.pi / 2 * loop["fc_mhz"] * 1e6 / 4
+    total = math.sqrt(ktc + ota)
+    print(f"noise_ota_density_nv = {density:.3f}")
+    print(f"noise_ktc_uv = {math.sqrt(ktc) * 1e6:.1f}")
+    print(f"noise_ota_uv = {math.sqrt(ota) * 1e6:.1f}")
+    print(f"noise_total_uv = {total * 1e6:.1f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", required=True, help="a sign-off run of signoff/ronresidue.toml")
     parser.add_argument("--offset", required=True, help="the 64-sample offset run at tt")
     parser.add_argument("--nyquist", required=True, help="a near-Nyquist run folder at tt")
-    parser.add_argument("--model-record", required=True, help="the model's 48-sample record at tt")
+    parser.add_argument("--model", required=True, help="the model bench's run folder at tt")
+    parser.add_argument("--noise", required=True, help="the noise bench's run folder at tt")
     parser.add_argument("--out", default="doc/plots")
     args = parser.parse_args(argv)
     os.makedirs(args.out, exist_ok=True)
@@ -209,8 +240,10 @@ def main(argv=None):
         plot_gain_error(args.run, args.out)
         plot_loop(args.run, args.out)
         plot_offset(args.offset, args.out)
-        plot_nyquist(args.nyquist, args.model_record, args.out)
-    except (PlotError, WaveformError, SpectrumError, OSError, ValueError) as error:
+        plot_nyquist(args.nyquist, args.model, args.out)
+        noise_estimate(args.noise, args.run)
+    except (PlotError, WaveformError, SpectrumError, model_bench.BenchError, model_fit.FitError, OSError,
+            ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0
