@@ -9,24 +9,39 @@ module stage_model #(
     parameter real DECIDE_DELAY   = 0.5,     // ns after the phi1e fall
 
     // SAMPLING
-    // each side is sampled at the phi1e fall plus APERTURE plus its own level-dependent delay
-    parameter real APERTURE    = 0.0,        // ns
-    parameter real VCM_IN      = 0.9,        // V, input common mode the delay is taken about
-    parameter real DELAY_SLOPE = 0.0,        // ns/V
-    parameter real DELAY_CURVE = 0.0,        // ns/V^2
+    // each side is sampled at the phi1e fall plus APERTURE plus a polynomial of its level, and the
+    // differential sample is off by a straight line in each decision region
+    parameter real APERTURE      = -0.084,   // ns
+    parameter real VCM_IN        = 0.9,      // V, input common mode the delay is taken about
+    parameter real DELAY_SLOPE   = 0.0,      // ns/V
+    parameter real DELAY_CURVE   = 0.26,     // ns/V^2
+    parameter real DELAY_CUBE    = 0.0,      // ns/V^3
+    parameter real DELAY_QUARTIC = 0.0,      // ns/V^4
+    parameter real ERROR_INNER   = -1.4e-3,  // V/V at d = 0
+    parameter real ERROR_OUTER   = -1.9e-3,  // V/V at d = +-1
+    parameter real ERROR_STEP    = 0.1e-3,   // V, the outer line at zero input, d = +1
 
-    // CAPACITOR NETWORK
-    parameter real CRATIO   = 0.0,           // Cs/Cf error
-    parameter real CS_SHARE = 12.0 / 13.0,   // Cs / (Cf - C_U)
-    parameter real BETA     = 0.351,
+    // CAPACITOR NETWORK, EACH SIDE
+    // CU holds every capacitance from the opposite output to the summing node, less any from the
+    // same output, and CP the rest of the summing node, OTA input included
+    parameter real CRATIO = 0.0,             // Cs/Cf error
+    parameter real CS     = 283.4,           // fF
+    parameter real CF     = 330.6,           // fF
+    parameter real CD     = 23.6,            // fF
+    parameter real CU     = 23.5,            // fF
+    parameter real CP     = 228.0,           // fF
 
     // OPEN-LOOP GAIN
-    // 1/A(v) = INV_GAIN_0 + INV_GAIN_1 v + ... + INV_GAIN_4 v^4, v the differential output
-    parameter real INV_GAIN_0 = 6.3e-4,
+    // 1/A(v) = INV_GAIN_0 + INV_GAIN_1 v + ... + INV_GAIN_8 v^8, v the differential output
+    parameter real INV_GAIN_0 = 3.6e-4,
     parameter real INV_GAIN_1 = 0.0,
     parameter real INV_GAIN_2 = 0.0,
     parameter real INV_GAIN_3 = 0.0,
     parameter real INV_GAIN_4 = 0.0,
+    parameter real INV_GAIN_5 = 0.0,
+    parameter real INV_GAIN_6 = 0.0,
+    parameter real INV_GAIN_7 = 0.0,
+    parameter real INV_GAIN_8 = 0.0,
 
     // SETTLING, FROM THE PHI2 RISE
     parameter real T_START    = 1.8,         // ns
@@ -62,6 +77,14 @@ module stage_model #(
 
   localparam int  DEPTH = 1024;
   localparam real SAMPLE_WAIT = 1.5;         // ns after the phi1e fall, the latest sampling time
+
+  // CHARGE BALANCE
+  // cratio widens each Cs unit, so Cs/Cf moves by exactly (1 + CRATIO)
+  localparam real CS_WIDE     = CS * (1.0 + CRATIO);
+  localparam real FEEDBACK    = CF - CU;
+  localparam real GAIN_SIGNAL = (CS_WIDE + CF) / FEEDBACK;
+  localparam real GAIN_DAC    = (CS_WIDE + CD) / FEEDBACK;
+  localparam real BETA        = FEEDBACK / (CS_WIDE + CF + CD + CU + CP);
 
   // INPUT HISTORY
   // The sampling instant can fall before or after the phi1e edge, so the input is kept and
@@ -114,7 +137,15 @@ module stage_model #(
   function automatic real sampling_delay(input real level);
     real away;
     away = level - VCM_IN;
-    return APERTURE + DELAY_SLOPE * away + DELAY_CURVE * away * away;
+    return APERTURE + away * (DELAY_SLOPE + away * (DELAY_CURVE + away * (DELAY_CUBE
+        + away * DELAY_QUARTIC)));
+  endfunction
+
+  // KICKBACK
+  // The comparators decide while the top plates open, and what they leave on the input follows
+  // their decisions.
+  function automatic real kickback(input real vin, input int d);
+    return (d == 0) ? ERROR_INNER * vin : ERROR_OUTER * vin + d * ERROR_STEP;
   endfunction
 
   // OFFSET AND TRIM
@@ -127,16 +158,18 @@ module stage_model #(
   // The OTA input that holds the output at v is the integral of 1/A from 0 to v, so the
   // closed loop settles where v + (integral - offset)/BETA reaches the ideal residue.
   function automatic real inverse_gain(input real v);
-    return INV_GAIN_0 + v * (INV_GAIN_1 + v * (INV_GAIN_2 + v * (INV_GAIN_3 + v * INV_GAIN_4)));
+    return INV_GAIN_0 + v * (INV_GAIN_1 + v * (INV_GAIN_2 + v * (INV_GAIN_3 + v * (INV_GAIN_4
+        + v * (INV_GAIN_5 + v * (INV_GAIN_6 + v * (INV_GAIN_7 + v * INV_GAIN_8)))))));
   endfunction
 
   function automatic real held_input(input real v);
-    return v * (INV_GAIN_0 + v * (INV_GAIN_1 / 2.0 + v * (INV_GAIN_2 / 3.0
-        + v * (INV_GAIN_3 / 4.0 + v * INV_GAIN_4 / 5.0))));
+    return v * (INV_GAIN_0 + v * (INV_GAIN_1 / 2.0 + v * (INV_GAIN_2 / 3.0 + v * (INV_GAIN_3 / 4.0
+        + v * (INV_GAIN_4 / 5.0 + v * (INV_GAIN_5 / 6.0 + v * (INV_GAIN_6 / 7.0
+        + v * (INV_GAIN_7 / 8.0 + v * INV_GAIN_8 / 9.0))))))));
   endfunction
 
   function automatic real ideal_residue(input real vin, input int d);
-    return (2.0 + CS_SHARE * CRATIO) * vin - (1.0 + CS_SHARE * CRATIO) * d * VREF;
+    return GAIN_SIGNAL * vin - GAIN_DAC * d * VREF;
   endfunction
 
   function automatic real settled_residue(input real target, input real offset);
@@ -198,6 +231,7 @@ module stage_model #(
     #(SAMPLE_WAIT);
     vin_sampled = input_at(edge_time + sampling_delay(level_p), 1'b1)
                 - input_at(edge_time + sampling_delay(level_m), 1'b0);
+    vin_sampled = vin_sampled + kickback(vin_sampled, dhi ? 1 : (dlo ? -1 : 0));
   end
 
   // AMPLIFYING PHASE
