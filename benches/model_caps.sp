@@ -84,13 +84,14 @@ csumm summ topp 1
 * FLOATING NODES AT DC
 * each capacitor that holds charge in phi2 is given its held voltage at DC, the CMFB sense node
 * follows the output common mode, and the load gates, held on their capacitor in phi1, get 1 Gohm
-* to the amplifier's parked output. The summing nodes take theirs through 1e9 H rather than the
-* loop bench's 1 Gohm: at 100 C the junctions on them leak tens of pA, which 1 Gohm would turn into
-* tens of mV, while 1e9 H is open at 1 MHz all the same
+* to the amplifier's parked output. The summing nodes take theirs through 1 Mohm rather than the
+* loop bench's 1 Gohm, because at 100 C their junctions can leak tens of pA. The .ac runs hold the
+* summing nodes, so the current in 1 Mohm is in phase with the drive and leaves the imaginary part,
+* which the capacitances are read from, as it is
 efbp nfbp 0 value={v(voutp) + v(vcmi) - 0.9}
 efbm nfbm 0 value={v(voutm) + v(vcmi) - 0.9}
-lfbp nfbp topm 1e9
-lfbm nfbm topp 1e9
+rfbp nfbp topm 1meg
+rfbm nfbm topp 1meg
 ecms ncms 0 value={(v(voutp) + v(voutm))/2}
 rcms ncms xcmfb.sense 1g
 rcmfbg cmfb xcmfb.amir 1g
