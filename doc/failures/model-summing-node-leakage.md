@@ -1,6 +1,6 @@
 # Summing-node leakage in the capacitance deck
 
-The capacitance deck first held the summing nodes at their phi2 voltage through 1 Gohm, as the loop bench does. In a scratch run with a top-plate switch ten times wider than the netlist's, at ff_hot, the summing nodes sat 75 mV below VCMI and the deck stopped on its common-mode check: at 100 C the switch's junctions leak about 75 pA, which 1 Gohm turns into 75 mV. The stage holds each phase for 18 ns, so the same leakage moves it by under 2 mV. Even with the netlist's switch the summing nodes sit a little off at ff_hot.
+The capacitance deck first held the summing nodes at their phi2 voltage through 1 Gohm, as the loop bench does. In a scratch run with a top-plate switch ten times wider than the netlist's, at ff_hot, the summing nodes sat 75 mV below VCMI and the deck stopped on its common-mode check: at 100 C the switch's junctions leak about 75 pA, which 1 Gohm turns into 75 mV. The stage holds each phase for 18 ns, so the same leakage moves it by under 2 mV. Even with the netlist's switch the summing nodes sat 9 mV lower at ff_hot than with a stiffer path (0.686 against 0.695 V).
 
 Attempts:
 
