@@ -40,8 +40,8 @@ The plan was reviewed before and during the first build (DR-1 to DR-9, then R2-1
    * - DR-6
      - Model and transistors compared at different capacitor ratios, and extracted coupling moves the gain.
      - high
-     - Not built yet. The stage model will take cratio = 0 for the compared figure and read beta from the netlist.
-     - model_gain_error, pending with the stage model.
+     - The model bench runs the model at cratio = 0 for the compared figure and takes Cs, Cf, Cd, C_U and Cp from .ac admittances of the summing nodes on the bench's own netlist, couplings of the extracted OTA included. The corner's cratio applies to the SFDR record only. The model agrees with the gain deck within 0.004 to 0.050 pp (doc/model.md).
+     - model_gain_error at every corner, with the OTA extracted.
    * - DR-7
      - Equation 13 gives a negative C_U at 65 degrees; small C_U buys no phase at the stage's beta; Cgd1 of a wide pair exceeds C_U.
      - high
@@ -145,13 +145,13 @@ The plan was reviewed before and during the first build (DR-1 to DR-9, then R2-1
    * - R5-4
      - The model's inputs can't be read by device name from the extracted OTA.
      - medium
-     - Not built yet. The pz and model benches will measure what they need by simulation on the netlist they are handed, or say beside their rows that they ran the schematic.
-     - tf_model and model_gain_error, pending with the stage model.
+     - Neither bench reads a device by name. The pz bench takes gm1, gm3, the node capacitances and the channel-charge couplings from admittances with nodes held (doc/pz.md), and the model bench takes the array's capacitances from summing-node admittances and the OTA's gain from the input that holds each output level (doc/model.md). Both run on the extracted OTA, and the other blocks in them are schematic, as their comments in signoff/ronresidue.toml say.
+     - tf_model, model_gain_error and model_gain at every corner.
    * - R6-1
      - A model that counts capacitor units reads the finite-gain error about 25 % low.
      - high
-     - Not built yet. The model bench will list mdac among its cells, measure beta on that netlist in phi2 and take A(v) at the gain bench's levels.
-     - model_gain_error, pending with the stage model.
+     - mdac is a listed cell, and the model bench stops when the array in its netlist lacks any of its six capacitor groups. beta is measured in phi2 from the summing node's admittance (0.328 to 0.359 over the corners). A(v) comes from the ota_ac circuit held at 21 output levels that include the gain bench's, sloped between neighbouring levels, and the model's gain error is measured by measure/gain.py on the gain bench's own levels. Listing mdac left the loop, gain, settle, startup and function figures at tt unchanged. A first fit without the comparators' kickback read 0.12 pp short at tt, so the input network's block run holds the sub-ADC (doc/failures/model-kickback.md).
+     - tests/test_model_fit.py and tests/test_stage_model.py (a known A and beta, a factor of 2, a sign, a netlist without its array); model_gain_error at every corner.
    * - R6-2
      - The pz bench has no time bound, and a fit seeded from the module returns the module.
      - high
@@ -170,5 +170,5 @@ The plan was reviewed before and during the first build (DR-1 to DR-9, then R2-1
    * - R6-5
      - A planted fault can't be caught through the model's rows as written.
      - high
-     - Not built yet. The model bench will print its own gain error under a project row, and the fault will be a slip that the model reads through its block runs.
-     - fault_model_figure, pending.
+     - The model bench prints its own gain error, which the project row model_gain holds within 0.7 % at every corner. The planted fault generates the array for two units of C_U against the one drawn, a slip that the model reads through its capacitance run: the model reads -6.9 to -7.1 % and the transistors -6.9 to -7.2 % (doc/model.md), so model_gain fails while model_gain_error stays met. A ten times wider summing-node switch, the first candidate, moved the gain error by only 0.03 pp.
+     - the faults check (fault_model_figure); the figures with and without the fault in doc/model.md and the datasheet.
