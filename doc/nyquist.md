@@ -80,4 +80,4 @@ The settle, gain and function figures are from `signoff sim signoff/ronresidue.t
 
 ## Aperture delay
 
-The fitted delay is negative at tt and ss_hot: the stage holds the input as it was before the phi1e edge at its pin. The top plates open 0.3 to 0.5 ns after the edge, but the charge on Cs and Cf lags the input by about R_on (Cs or Cf), so the instant that the samples represent lies earlier. With the 2/10 um gates the fit gives -0.56 ns at ss_hot to -0.07 ns at ff_hot, not the 0.6 to 1.07 ns after the edge that the design review states; that figure was not reproduced by this fit. The stage model should take the delay from this record.
+The fitted delay is negative at tt and ss_hot: the stage holds the input as it was before the phi1e edge at its pin. The top plates open 0.3 to 0.5 ns after the edge, but the charge on Cs and Cf lags the input by about R_on (Cs or Cf), so the instant that the samples represent lies earlier. With the 2/10 um gates the fit gives -0.56 ns at ss_hot to -0.07 ns at ff_hot, not the 0.6 to 1.07 ns after the edge that the design review states; that figure was not reproduced by this fit. The stage model takes its aperture and level-dependent delay from a block run of the input network instead (doc/model.md), which puts the aperture at the pins within 8 to 30 ps of this fit.
