@@ -73,7 +73,9 @@ The gate nets (inp, inm) and the summing-node plates of C_U (cup, cum) are separ
 
 ## C_U
 
-C_U is one MIM unit (22.4 fF at tt). The C_U sweep (`make cu-sweep`, doc/cu_sweep.md) regenerates the array at each point so that Cd = C_U and Cf = Cs + 2 C_U hold exactly, and runs the loop and settle benches at tt and ss_hot. As measured there, each unit of C_U lowers the loop crossover by 6 to 10 % and lengthens the settling by 0.45 to 0.6 ns at tt and 0.9 to 1.0 ns at ss_hot, and raises the phase margin by about half a degree. At this feedback factor C_U therefore buys no settling. We keep the smallest C_U that holds the OTA's own zero, gm1/(C_U - Cgd1), in the left half plane with margin: C_U must be at least 2 Cgd1, and 2 Cgd1 reaches 16.3 fF at ff_hot on the ota_op bench, against 18.9 fF for one unit at the low capacitor corner. Cs is 12 units, so Cf is 14 units and Cd one.
+C_U is one MIM unit (22.4 fF at tt). The C_U sweep (`make cu-sweep`, doc/cu_sweep.md) regenerates the array at each point so that Cd = C_U and Cf = Cs + 2 C_U hold exactly, and runs the loop and settle benches at tt and ss_hot. As measured there, each unit of C_U lowers the loop crossover by 6 to 10 % and lengthens the settling by 0.45 to 0.6 ns at tt and 0.9 to 1.0 ns at ss_hot, and raises the phase margin by about half a degree. At this feedback factor C_U therefore buys no settling. Cs is 12 units, so Cf is 14 units and Cd one.
+
+C_U was set at one unit as the smallest C_U above 2 Cgd1, with Cgd1 from the operating point (16.3 fF at ff_hot against 18.9 fF for one unit at the low capacitor corner). The pz bench later showed that this floor does not keep the OTA's own zero in the left half plane. The input device's drain carries a share of its channel charge, so its gate couples to the cascode node through about 60 fF at tt, and with one unit the OTA's zero pair lies in the right half plane, at 3.1 +- 1.7j GHz at tt. That is 25 to 31 times the loop crossover, and the loop bench's margin of 81 degrees or more is measured with it. Moving the pair into the left half plane would take about six units, and four already settle in 15.9 ns at ss_hot, so C_U stays at one unit and the aim stays open (ota_zero_lhp).
 
 ## Common-mode loop
 
