@@ -12,7 +12,7 @@ measure/pz.py runs these decks in the run folder, each under its own time-out, a
 | pz_load.sp | the loop bench's stage network without the OTA, held at its outputs and summing nodes, against the array alone and a lone copy of the next stage, 1 MHz to 3 GHz |
 | pz_hold.sp | admittances between the OTA's gate, cascode node, load node and output, each held and driven in turn at 1 MHz |
 | pz_ac.sp | the loaded OTA's differential transfer function, 1 kHz to 100 GHz |
-| pz_poles.sp, pz_zeros.sp | ngspice .pz, 2 minutes each |
+| pz_poles.sp, pz_zeros.sp | ngspice .pz, 30 s each |
 
 Device names can't be read from the extracted netlist, so the module's inputs come from admittances: gm1 is the cascode node's current per volt at the gate with the node held, and so on. The module then solves Fig. 3 of "The Pole-zero Doublet: a Cascode Operational Amplifier with Cross Coupled Capacitor" (Section II) with the drains' shares of the channel charge of M1 and M3, which equation 5 leaves out and which move the zero pair into the right half plane (doc/failures/tf-model-zero-pair.md). Equation 5 as published is printed beside it as eq5_mean_err_pct. The module's doublet is that of the cascode load, equations 3 and 4.
 
