@@ -107,8 +107,8 @@ Two commands do the whole set-up on a fresh machine and build everything from so
 - `make typical` runs the whole stage at typical (the function bench) and prints its results.
 - `make test` runs the tests: the measurement-code and model tests, the trim logic's Icarus testbench and d_cosim smoke test, and then `signoff run` on both configurations, signoff/ota.toml (the drawn OTA: DRC, LVS, extraction and its DC gain) and signoff/ronresidue.toml (the stage). `.ci/run` installs what they need and calls it.
 
-Longer runs are make targets, recorded in doc/ with their results: `make cu-sweep` (doc/cu_sweep.md), `make offset64` (doc/mismatch.md), `make crossings` (doc/crossings.md), `make nyquist` (doc/nyquist.md) and `make settle-budget` (doc/settling.md, from the settle waveforms of the last `make test`). `make layout-png` draws doc/ota_layout.png from the GDS.
+Longer runs are make targets, recorded in doc/ with their results: `make cu-sweep` (doc/cu_sweep.md), `make offset64` (doc/mismatch.md), `make crossings` (doc/crossings.md), `make nyquist` (doc/nyquist.md) and `make settle-budget` (doc/settling.md, from the settle waveforms of the last `make test`). `make layout-png` draws doc/ota_layout.png from the GDS, and `make datasheet` draws the datasheet's curves (doc/plots) from the last `make test`, the 64-sample offset run and its own noise and near-Nyquist runs at tt, and prints the noise estimate. `make cu-choice` runs the pz bench at tt and prints the module's C_U table.
 
-The project needs these tools on PATH: ngspice 45 (with d_cosim and Icarus support), Icarus Verilog, Magic, Netgen and KLayout with the sky130A kit under PDK_ROOT, Python 3 with numpy and pytest, and `signoff`, the sign-off command that judges every bench against the locked limits. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that fails is on the pending list.
+The project needs these tools on PATH: ngspice 45 (with d_cosim and Icarus support), Icarus Verilog, Magic, Netgen and KLayout with the sky130A kit under PDK_ROOT, Python 3 with numpy and pytest (and matplotlib for `make datasheet`, which installs it), Yosys and OpenROAD with the stock flow in $FLOW_HOME for the trim logic's flow, and `signoff`, the sign-off command that judges every bench against the locked limits. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that fails is on the pending list.
 
 Benches are plain ngspice decks in benches/; settling, gain error, reconstruction error and start-up are measured by Python code in measure/ from the waveform that each deck writes. `signoff sim signoff/ronresidue.toml BENCH --corner tt` runs one bench at one corner. Design failures met on the way are in doc/failures/, and the design review with the test that covers each finding is doc/design_review.rst.
