@@ -225,6 +225,40 @@ def noise_estimate(noise_run, run):
     print(f"noise_total_uv = {total * 1e6:.1f}")
 
 
+# FIGURE TABLE
+# every row of the stage's configuration as the run judged it, with the OTA that its bench held
+NO_OTA = {"switch", "comparator", "comparator_offset", "subadc", "logic", "flow"}
+
+
+def figure_table(run, folder):
+    import tomllib
+    rows = []
+    for path in ("signoff/ronresidue.limits.toml", "signoff/ronresidue.toml"):
+        with open(need(path), "rb") as handle:
+            rows += tomllib.load(handle).get("spec", [])
+    bench_of = {row["about"]: row["figure"].split(".")[0] for row in rows}
+    lines = ["| Figure | Limit | Worst | Where | Range | Bench | OTA | Status |",
+             "|---|---|---|---|---|---|---|---|"]
+    with open(need(os.path.join(run, "spec", "table.md"))) as handle:
+        for line in handle:
+            cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+            if len(cells) != 8 or cells[0] in ("Row", "---"):
+                continue
+            about, limit, worst, unit, where, least, greatest, status = cells
+            if about not in bench_of:
+                raise PlotError(f"no row of the configuration reads '{about}'")
+            bench = bench_of[about]
+            ota = "none" if bench in NO_OTA else "extracted"
+            limit = limit if limit == "no limit" else f"{limit} {unit}"
+            lines.append(f"| {about} | {limit} | {worst} {unit} | {where} | {least} to {greatest} | "
+                         f"{bench} | {ota} | {status} |")
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, "figures.md")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    print(f"wrote {path}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", required=True, help="a sign-off run of signoff/ronresidue.toml")
@@ -236,6 +270,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     os.makedirs(args.out, exist_ok=True)
     try:
+        figure_table(args.run, "build/datasheet")
         plot_settling(args.run, args.out)
         plot_gain_error(args.run, args.out)
         plot_loop(args.run, args.out)
