@@ -149,10 +149,10 @@ def plot_offset(offset_run, folder):
         raise PlotError(f"{len(logs)} offset samples in {offset_run}, 64 expected")
     before, after = [], []
     for log in logs:
-        values = figures_of(log)
+        values = figures_of(log) | figures_of(os.path.join(os.path.dirname(log), "run.log"))
         if "offset_mv" not in values or "offset_raw_mv" not in values:
             raise PlotError(f"{log} lacks its offsets")
-        before.append(values["offset_raw_mv"])
+        before.append(abs(values["offset_raw_mv"]))
         after.append(values["offset_mv"])
     figure, axis = plt.subplots(figsize=SIZE)
     edges = numpy.arange(0, max(before) + 0.5, 0.25)

@@ -21,6 +21,8 @@ Mean and sigma are over the samples' printed figures. Every sample gave its figu
 
 The output common mode misses the aim of 15 mV by 0.4 mV at tt (sample 32, 0.8846 V) and by 1.0 mV at ss_hot (sample 12, 0.8840 V). With the passive CMFB it spread from 0.855 to 0.935 V over the 64 samples at tt. What is left is a mean of -3.7 mV and a sigma of 4.4 to 4.8 mV. The loop holds the sense node at VCM to within the amplifier's input offset, so we expect the sigma to come mostly from the amplifier's pair and mirror, but the contributions were not separated by simulation. The record of the three CMFB designs is in doc/failures (cmfb-passive-return-ratio.md, cmfb-offset-in-phi1.md), and the aim stays on signoff/pending as output_cm_mismatch.
 
+The tt sweep was run again on commit 8a2f10d, whose trim logic captures cmp in a flop of its own and acts on it a cycle later (`signoff sim signoff/ronresidue.toml offset --corner tt --samples 64 -j 3 --out build/offset64_tt`, 108 minutes of wall time beside other runs). Every sample gave its figures. The trimmed offset was 0.7245 mV at worst (sample 53), with a mean of 0.26 mV and a sigma of 0.17 mV, the raw offset 8.39 mV at worst (sample 44, trimmed to 0.30 mV at code 6), the codes 6 to 20, 34 cycles in every sample, and the output common mode 0.8846 to 0.9038 V. These are the figures of the b70ad4c run to the last digit printed here, and the datasheet's offset curve is drawn from this run.
+
 The earlier sweep on the passive CMFB (commit d8f51b7) gave 63 of 64 samples with figures at both corners, offsets after trim of 0.56 mV (tt) and 0.68 mV (ss_hot) at worst, and an output common mode of 0.858 to 0.935 V (tt) and 0.855 to 0.931 V (ss_hot).
 
 ## Comparator offset
