@@ -8,10 +8,7 @@ import os
 import re
 import sys
 
-import matplotlib
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-import numpy  # noqa: E402
+import numpy
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
@@ -26,6 +23,14 @@ DPI = 100
 
 class PlotError(Exception):
     pass
+
+
+def pyplot():
+    """matplotlib only for the curves, so the table and the noise estimate run without it."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot
+    return matplotlib.pyplot
 
 
 def need(path):
@@ -61,7 +66,7 @@ def save(figure, folder, name):
     path = os.path.join(folder, name)
     figure.tight_layout()
     figure.savefig(path, dpi=DPI)
-    plt.close(figure)
+    pyplot().close(figure)
     print(f"wrote {path}")
 
 
@@ -78,7 +83,7 @@ def plot_settling(run, folder):
     vod = [v for t, v in zip(time, signals["vod"]) if start - 1e-9 <= t <= shown]
     error = [100 * (v - final) / abs(final) for v in vod]
 
-    figure, (upper, lower) = plt.subplots(2, 1, figsize=(SIZE[0], 4.6), sharex=True)
+    figure, (upper, lower) = pyplot().subplots(2, 1, figsize=(SIZE[0], 4.6), sharex=True)
     upper.plot(ns, vod, color="tab:blue")
     upper.set_ylabel("differential output (V)")
     upper.set_title(f"Full-scale step at {corner}, settled in {worst['t_settle'] * 1e9:.2f} ns")
@@ -96,7 +101,7 @@ def plot_settling(run, folder):
 
 # GAIN ERROR
 def plot_gain_error(run, folder):
-    figure, axis = plt.subplots(figsize=SIZE)
+    figure, axis = pyplot().subplots(figsize=SIZE)
     for corner in CORNERS:
         path = need(os.path.join(run, "spec", "gain", corner, "gain.dat"))
         names = ["vod", "phi2", "vid", "vref", "dhi", "dlo", "vocm", "vicm", "vcmi"]
@@ -121,7 +126,7 @@ def bode(path):
 
 
 def plot_loop(run, folder):
-    figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(SIZE[0], 4.6), sharex=True)
+    figure, (magnitude, phase) = pyplot().subplots(2, 1, figsize=(SIZE[0], 4.6), sharex=True)
     for corner, style in (("tt", "-"), ("ss_hot", "--")):
         frequency, gain_db, phase_deg = bode(os.path.join(run, "spec", "ota_ac", corner, "ota_ac.dat"))
         magnitude.semilogx(frequency, gain_db, style, color="tab:blue", label=f"OTA open loop, {corner}")
@@ -154,7 +159,7 @@ def plot_offset(offset_run, folder):
             raise PlotError(f"{log} lacks its offsets")
         before.append(abs(values["offset_raw_mv"]))
         after.append(values["offset_mv"])
-    figure, axis = plt.subplots(figsize=SIZE)
+    figure, axis = pyplot().subplots(figsize=SIZE)
     edges = numpy.arange(0, max(before) + 0.5, 0.25)
     axis.hist(before, bins=edges, alpha=0.6, label="before trim")
     axis.hist(after, bins=edges, alpha=0.8, label="after trim")
@@ -185,7 +190,7 @@ def plot_nyquist(nyquist_run, model_run, folder):
         raise PlotError(f"no vref_v in {model_run}/run.log")
     record = model_bench.tone_record(need(os.path.join(model_run, "model_corner", "nyquist.dat")), 48)
     model = model_fit.plain(record, vref)
-    figure, axis = plt.subplots(figsize=SIZE)
+    figure, axis = pyplot().subplots(figsize=SIZE)
     for samples, label, marker in ((circuit, "transistors", "o"), (model, "model", "x")):
         figures = analyse(samples)
         level = spectrum_db(samples)
