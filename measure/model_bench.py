@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model" / "stage_model.sv"
 TESTBENCH = ROOT / "benches" / "model_tb.sv"
 
-# deck, and the file that it writes or None for its log alone; longest first, so two workers finish
+# deck, and the file that it writes or None for its log alone; longest first, so the workers finish
 # together
 DECKS = {"settle": ("benches/settle.sp", "settle.dat"),
          "gain": ("benches/gain.sp", "gain.dat"),
@@ -217,7 +217,7 @@ def run(environment):
     header, netlist = Path(environment["SIGNOFF_HEADER"]), Path(environment["SIGNOFF_NETLIST"])
     cratio = float(environment["SIGNOFF_CRATIO"])
     half_vdd = float(environment["SIGNOFF_VDD"]) / 2
-    jobs = int(environment.get("MODEL_JOBS", "2"))
+    jobs = int(environment.get("MODEL_JOBS", "4"))
     started = time.monotonic()
 
     # THE ARRAY AND THE OTA IN THE NETLIST
