@@ -39,6 +39,9 @@ NYQUIST = {"amplitude": 0.78, "bin": 23, "length": 48}
 WARM = 4                      # conversions before a record
 BACK_END_BITS = 7
 SECONDS = {}                  # wall time of each deck
+# the settling fit needs a full-scale step of each sign after one of the other, which the settle
+# deck's first three phases give, so its run stops after them (phi2 falls at 349 ns)
+STOP = {"settle": "360n"}
 
 
 class BenchError(Exception):
@@ -49,10 +52,22 @@ def defined_cells(text):
     return {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
 
 
-def compose(deck, header, netlist, cells):
-    """The deck behind the corner's header and the bench's cells, without its own copies of those cells."""
+def compose(deck, header, netlist, cells, stop=None):
+    """The deck behind the corner's header and the bench's cells, without its own copies of those cells.
+
+    A stop time replaces the end of the deck's transient run.
+    """
     lines = (ROOT / deck).read_text().splitlines()
     result = [lines[0], f'.include "{header}"', f'.include "{netlist}"']
+    if stop is not None:
+        runs = [index for index, line in enumerate(lines) if re.match(r"\s*tran\s", line)]
+        if len(runs) != 1:
+            raise BenchError(f"{deck}: {len(runs)} transient runs, so its stop time can't be set")
+        fields = lines[runs[0]].split()
+        if len(fields) < 3:
+            raise BenchError(f"{deck}: no stop time in '{lines[runs[0]].strip()}'")
+        fields[2] = stop
+        lines[runs[0]] = " ".join(fields)
     for line in lines[1:]:
         match = re.match(r'\s*\.include\s+"?([^"\s]+)"?\s*$', line, re.I)
         if match:
@@ -71,7 +86,7 @@ def simulate(name, folder, header, netlist, cells):
     deck, written = DECKS[name]
     place = folder / name
     place.mkdir(parents=True, exist_ok=True)
-    (place / "run.sp").write_text(compose(deck, header, netlist, cells))
+    (place / "run.sp").write_text(compose(deck, header, netlist, cells, STOP.get(name)))
     started = time.monotonic()
     with open(place / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT,

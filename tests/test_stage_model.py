@@ -107,6 +107,18 @@ class ComposeTest(unittest.TestCase):
         self.assertIn(f'.include "{ROOT}/benches/stage_env.inc"', includes)
         self.assertFalse(any("ota.spice" in line or "mdac.spice" in line for line in includes))
 
+    def test_stop_time_replaces_the_transient_end(self):
+        cells = {"ota", "mdac", "tgate", "bias", "strongarm", "trimdac"}
+        deck = model_bench.compose("benches/settle.sp", "/h.spice", "/n.spice", cells, "360n")
+        runs = [line for line in deck.splitlines() if line.strip().startswith("tran ")]
+        self.assertEqual(runs, ["tran 20p 360n 0 100p"])
+        whole = model_bench.compose("benches/settle.sp", "/h.spice", "/n.spice", cells)
+        self.assertIn("tran 20p 590n 0 100p", whole)
+
+    def test_stop_time_needs_one_transient_run(self):
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.compose("benches/model_ota.sp", "/h.spice", "/n.spice", set(), "360n")
+
     def test_netlist_without_the_array_stops_the_bench(self):
         folder = Path(tempfile.mkdtemp())
         (folder / "cells.spice").write_text(".subckt ota vdd vss\n.ends ota\n")
