@@ -21,7 +21,7 @@ def runs(folder, density="4.0", beta="0.35", array="array: Cs 12, Cf 14, Cd 1 un
     run = os.path.join(folder, "run")
     write(os.path.join(noise, "run.log"), f"vn_nv_10meg = {density}\n")
     write(os.path.join(run, "spec", "loop", "tt", "run.log"), f"beta = {beta}\nfc_mhz = 100\n")
-    write(os.path.join(run, "spec", "model", "tt", "run.log"), array + "\n")
+    write(os.path.join(run, "spec", "model", "tt", "command.log"), array + "\n")
     return noise, run
 
 

@@ -185,9 +185,9 @@ def plot_nyquist(nyquist_run, model_run, folder):
     time, signals = read_wrdata(need(os.path.join(nyquist_run, "nyquist.dat")), names)
     entries, _ = nyquist.record(time, signals, 48)
     circuit = [entry["estimate"] for entry in entries]
-    vref = figures_of(os.path.join(model_run, "run.log")).get("vref_v")
+    vref = figures_of(os.path.join(model_run, "command.log")).get("vref_v")
     if vref is None:
-        raise PlotError(f"no vref_v in {model_run}/run.log")
+        raise PlotError(f"no vref_v in {model_run}/command.log")
     record = model_bench.tone_record(need(os.path.join(model_run, "model_corner", "nyquist.dat")), 48)
     model = model_fit.plain(record, vref)
     figure, axis = pyplot().subplots(figsize=SIZE)
@@ -215,7 +215,7 @@ UNIT_FF = 22.4                # MIM unit at tt (doc/cu_sweep.md)
 def noise_estimate(noise_run, run):
     density = figures_of(os.path.join(noise_run, "run.log")).get("vn_nv_10meg")
     loop = figures_of(os.path.join(run, "spec", "loop", "tt", "run.log"))
-    model = open(need(os.path.join(run, "spec", "model", "tt", "run.log"))).read()
+    model = open(need(os.path.join(run, "spec", "model", "tt", "command.log"))).read()
     units = re.search(r"array: Cs (\d+), Cf (\d+), Cd (\d+) units a side", model)
     if density is None or "beta" not in loop or "fc_mhz" not in loop or not units:
         raise PlotError("the noise estimate lacks the OTA density, the loop's beta and crossover or the array")
