@@ -188,7 +188,12 @@ def plot_nyquist(nyquist_run, model_run, folder):
     vref = figures_of(os.path.join(model_run, "command.log")).get("vref_v")
     if vref is None:
         raise PlotError(f"no vref_v in {model_run}/command.log")
-    record = model_bench.tone_record(need(os.path.join(model_run, "model_corner", "nyquist.dat")), 48)
+    # at a corner without a ratio error the model's runs share the nominal folder
+    folders = [os.path.join(model_run, name) for name in ("model_corner", "model_nominal")]
+    found = [folder for folder in folders if os.path.exists(os.path.join(folder, "nyquist.dat"))]
+    if not found:
+        raise PlotError(f"no model record nyquist.dat in {model_run}")
+    record = model_bench.tone_record(os.path.join(found[0], "nyquist.dat"), 48)
     model = model_fit.plain(record, vref)
     figure, axis = pyplot().subplots(figsize=SIZE)
     for samples, label, marker in ((circuit, "transistors", "o"), (model, "model", "x")):
