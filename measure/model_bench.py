@@ -232,7 +232,7 @@ def run(environment):
     header, netlist = Path(environment["SIGNOFF_HEADER"]), Path(environment["SIGNOFF_NETLIST"])
     cratio = float(environment["SIGNOFF_CRATIO"])
     half_vdd = float(environment["SIGNOFF_VDD"]) / 2
-    jobs = int(environment.get("MODEL_JOBS", "4"))
+    jobs = int(environment.get("MODEL_JOBS", "3"))
     started = time.monotonic()
 
     # THE ARRAY AND THE OTA IN THE NETLIST

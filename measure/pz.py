@@ -20,7 +20,7 @@ MDAC = os.path.join(ROOT, "circuits", "mdac.spice")
 VALUES_FILE = "ota_small_signal.txt"
 
 DECK_SECONDS = 300            # operating point, loads, admittances and the AC sweep
-PZ_SECONDS = 30               # each .pz run. With 120 s at tt on the extracted OTA a run finished in 80 to 105 s
+PZ_SECONDS = 10               # each .pz run. With 120 s at tt on the extracted OTA a run finished in 80 to 105 s
                               # or ran out, and no finished run gave roots that return the AC sweep
 HOLD_HZ = 1e6                 # frequency of the held-node admittances in pz_hold.sp
 BAND_HZ = 100e9               # top of the AC sweep

@@ -12,7 +12,7 @@ measure/pz.py runs these decks in the run folder, each under its own time-out, a
 | pz_load.sp | the loop bench's stage network without the OTA, held at its outputs and summing nodes, against the array alone and a lone copy of the next stage, 1 MHz to 3 GHz |
 | pz_hold.sp | admittances between the OTA's gate, cascode node, load node and output, each held and driven in turn at 1 MHz |
 | pz_ac.sp | the loaded OTA's differential transfer function, 1 kHz to 100 GHz |
-| pz_poles.sp, pz_zeros.sp | ngspice .pz, 30 s each |
+| pz_poles.sp, pz_zeros.sp | ngspice .pz, 10 s each |
 
 Device names can't be read from the extracted netlist, so the module's inputs come from admittances: gm1 is the cascode node's current per volt at the gate with the node held, and so on. The module then solves Fig. 3 of "The Pole-zero Doublet: a Cascode Operational Amplifier with Cross Coupled Capacitor" (Section II) with the drains' shares of the channel charge of M1 and M3, which equation 5 leaves out and which move the zero pair into the right half plane (doc/failures/tf-model-zero-pair.md). Equation 5 as published is printed beside it as eq5_mean_err_pct. The module's doublet is that of the cascode load, equations 3 and 4.
 
@@ -22,7 +22,7 @@ The bench also writes ota_small_signal.txt, the module's input, into its run fol
 
 ## Results
 
-Commit 2db294d, `signoff sim signoff/ronresidue.toml pz --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 3`, extracted OTA, 7.1 minutes of wall time for the five corners. At tt alone (`--corner tt -j 1`) the bench took 4.1 minutes, both .pz runs out of their 2 minutes. With 30 s for each .pz run it took 68 s at tt (7eca380), and the figures below are unchanged, because they never came from .pz. Frequencies are in Hz, the zero pair in GHz (one of the pair).
+Commit 2db294d, `signoff sim signoff/ronresidue.toml pz --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 3`, extracted OTA, 7.1 minutes of wall time for the five corners. At tt alone (`--corner tt -j 1`) the bench took 4.1 minutes, both .pz runs out of their 2 minutes. With 30 s for each .pz run it took 68 s at tt, and with 10 s, 29 s (commit COMMIT); the figures below are unchanged, because they never came from .pz. Frequencies are in Hz, the zero pair in GHz (one of the pair).
 
 | corner | p1 module | p1 fit | p2 module | p2 fit | zero pair module | zero pair fit | doublet fit | doublet module (eq. 3, 4) | mean_err_pct | eq5_mean_err_pct |
 |---|---|---|---|---|---|---|---|---|---|---|
