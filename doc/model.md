@@ -37,7 +37,7 @@ Each deck is composed with the corner's $SIGNOFF_HEADER and the bench's $SIGNOFF
 - Input network (benches/model_sampling.sp). The array and its switches with the sub-ADC on the input and the OTA on the summing nodes, clocked as in the stage, with the input through 50 ohm. The outputs are held at VCM through phi1 and taken to the residue in phi2, so the summing nodes come back near VCMI and each reads its side's sampled charge. A rising and a falling ramp (5e7 V/s differential) through 0, 0.085, 0.39, 0.6 and 0.78 V give each side's delay, and steady levels of 0, 0.085, 0.17, 0.25, 0.375, 0.5, 0.64 and 0.78 V the kickback. The ramps stay 0.1 V from a threshold, because a comparator that decides while its input ramps leaves another kickback (doc/failures/model-ramp-kickback.md).
 - Trim (benches/trim.sp), settle (benches/settle.sp) and gain (benches/gain.sp), as the stage's own benches run them, except that the settle deck stops at 360 ns, after its first three phases (+0.8, -0.8 and +0.8 V), which hold a full-scale step of each sign after one of the other. At tt this left the settling figures within 0.3 % of the whole deck's.
 
-Three decks run at once (MODEL_JOBS, default 3). One corner takes 183 to 201 s of one core, at tt settle 61 s, gain 48 s, input network 40 s, OTA 20 s, trim 18 s, capacitances 8 s and the model a few seconds (the results run below, one deck at a time). With two at once the bench took 113 s of wall time at tt (`signoff sim signoff/ronresidue.toml model --corner tt -j 1`, commit 4899a85). With three at once and the shorter settle run it took 75 s beside a pz run (commit COMMIT).
+Three decks run at once (MODEL_JOBS, default 3). One corner takes 183 to 201 s of one core, at tt settle 61 s, gain 48 s, input network 40 s, OTA 20 s, trim 18 s, capacitances 8 s and the model a few seconds (the results run below, one deck at a time). With two at once the bench took 113 s of wall time at tt (`signoff sim signoff/ronresidue.toml model --corner tt -j 1`, commit 4899a85). With three at once and the shorter settle run it took 75 s beside a pz run (commit 74e6351).
 
 ## Figures
 

@@ -22,7 +22,7 @@ The bench also writes ota_small_signal.txt, the module's input, into its run fol
 
 ## Results
 
-Commit 2db294d, `signoff sim signoff/ronresidue.toml pz --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 3`, extracted OTA, 7.1 minutes of wall time for the five corners. At tt alone (`--corner tt -j 1`) the bench took 4.1 minutes, both .pz runs out of their 2 minutes. With 30 s for each .pz run it took 68 s at tt, and with 10 s, 29 s (commit COMMIT); the figures below are unchanged, because they never came from .pz. Frequencies are in Hz, the zero pair in GHz (one of the pair).
+Commit 2db294d, `signoff sim signoff/ronresidue.toml pz --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 3`, extracted OTA, 7.1 minutes of wall time for the five corners. At tt alone (`--corner tt -j 1`) the bench took 4.1 minutes, both .pz runs out of their 2 minutes. With 30 s for each .pz run it took 68 s at tt, and with 10 s, 29 s (commit 74e6351); the figures below are unchanged, because they never came from .pz. Frequencies are in Hz, the zero pair in GHz (one of the pair).
 
 | corner | p1 module | p1 fit | p2 module | p2 fit | zero pair module | zero pair fit | doublet fit | doublet module (eq. 3, 4) | mean_err_pct | eq5_mean_err_pct |
 |---|---|---|---|---|---|---|---|---|---|---|
