@@ -17,42 +17,49 @@ vinm ---+        ^ dhi dlo     ^ cal hold               ^ bias        ^ trim[4:0
 
 ## Results
 
-All figures below come from one sign-off run, `make test` called by `.ci/run` on a clean clone of commit ef52209 with an empty HOME: 888 s of wall time on 8 cores (the stage's spec check took 803 s and its fault check 51 s, and signoff/ota.toml under half a minute). Corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 100 C), ss_cold (1.7 V, -20 C), ff_cold (1.9 V, -20 C) and ff_hot (1.7 V, 100 C), with resistor and capacitor corners as the locked limits give them.
+The datasheet (doc/datasheet.md) gives the stage's pins, operating conditions, every figure with its limit and its main curves. All figures below come from one sign-off run, `make test` called by `.ci/run` on a clean clone of commit c6541a1 with an empty HOME: 21 min 7 s of wall time on 8 cores, over the project's aim of 20 minutes (ci_time in signoff/pending). Corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 100 C), ss_cold (1.7 V, -20 C), ff_cold (1.9 V, -20 C) and ff_hot (1.7 V, 100 C), with resistor and capacitor corners as the locked limits give them.
 
-The OTA column says which OTA the bench held. "extracted" is the Magic extraction of layout/ota.tcl (capacitance, no wire resistance), which holds the input quad, cascodes, loads, tail, trim DAC and the C_U pair. The bias, CMFB, capacitor array, switches, sub-ADC and comparators are schematics with junction areas and estimated wire loads in every run, which is why signoff prints "on the schematic" for the stage's rows.
+The OTA column says which OTA the bench held. "extracted" is the Magic extraction of layout/ota.tcl (capacitance, no wire resistance), which holds the input quad, cascodes, loads, tail, trim DAC and the C_U pair. The bias, CMFB, capacitor array, switches, sub-ADC and comparators are schematics with junction areas and estimated wire loads in every run, which is why signoff prints "on the schematic" for the stage's rows. The model rows are the stage model's, the logic rows the trim logic's in Icarus and the flow rows its routed layout's.
 
 | Figure | Limit | Worst | Where | Range over corners | Bench | OTA |
 |---|---|---|---|---|---|---|
-| Settling of a 0.8 V step to 0.2 % | 16 ns | 13.6 ns | ss_hot | 10.1 to 13.6 ns | settle | extracted |
-| OTA DC gain | 57 dB min | 64.2 dB | ff_hot | 64.2 to 70.7 dB | ota_ac | extracted |
-| OTA DC gain, signoff/ota.toml | 57 dB min | 64.2 dB | ff_hot | 64.2 to 70.7 dB | ota_ac | extracted |
-| OTA gain at +-0.4 V a side | 43 dB min | 51.0 dB | ss_hot | 51.0 to 65.2 dB | ota_ac | extracted |
-| Phase margin at the stage's beta | 60 deg min | 81.3 deg | ff_cold | 81.3 to 89.0 deg | loop | extracted |
-| Loop crossover | reported | 91.2 MHz | ss_hot | 91.2 to 128.8 MHz | loop | extracted |
-| CMFB return ratio at 100 kHz in phi2 | 20 dB min | 39.6 dB | ff_hot | 39.6 to 50.4 dB | loop | extracted |
-| CMFB phase margin in phi2 | 45 deg min | 57.6 deg | ss_cold | 57.6 to 73.3 deg | loop | extracted |
-| Static gain error over +-0.76 V of output | +-0.7 % | -0.62 % | ff_hot | -0.26 to -0.62 % | gain | extracted |
-| Static gain error, 8 mismatch samples at ff_hot | +-0.7 % | -0.677 % | sample 3 | -0.598 to -0.677 % | gain | extracted |
-| Offset after trim, 8 mismatch samples | 1.5 mV | 0.56 mV | tt | 0.05 to 0.56 mV | offset | extracted |
-| Offset before trim, 8 mismatch samples | reported | 3.5 mV | tt | 0.55 to 3.5 mV | offset | extracted |
-| Trim search, reset to done | 40 cycles | 34 cycles | tt | 34 in every sample | offset | extracted |
-| Trim range at the OTA input | reported | | | 16.6 to 25.0 mV | trim | extracted |
-| Trim step at the OTA input | 1 mV | 0.81 mV | ff_hot | 0.54 to 0.81 mV | trim | extracted |
-| Reconstruction error, whole stage at 25 MS/s | 1 LSB | 0.56 LSB | ff_hot | 0.18 to 0.56 LSB (0.36 at tt) | function | extracted |
-| Supply power while converting | 1.6 mW | 1.26 mW | tt | | function | extracted |
-| Power-up to bias and common modes in band | 1000 ns | 637 ns | ss_hot | 597 to 637 ns | startup | extracted |
-| Output at the phi2 edge (design review DR-2) | 5 mV | 3.7 mV | ss_cold | 1.1 to 3.7 mV | settle | extracted |
-| Comparator offset, mean +-3 sigma of 16 samples | +-30 mV | -24.8 mV | tt | -24.8 to +24.3 mV | comparator_offset | none |
-| Switch R_on, 0.4 to 1.4 V | 500 ohm | 447 ohm | ss_cold | 137 to 447 ohm | switch | none |
-| Comparator decision at 10 mV | 1 ns | 0.74 ns | ss_hot | 0.42 to 0.74 ns | comparator | none |
+| Settling of a 0.8 V step to 0.2 % | 16 ns | 13.59 ns | ss_hot | 10.1 to 13.59 ns | settle | extracted |
+| OTA DC gain | 57 dB min | 64.23 dB | ff_hot | 64.23 to 70.73 dB | ota_ac | extracted |
+| OTA gain at +-0.4 V a side | 43 dB min | 51.03 dB | ss_hot | 51.03 to 65.19 dB | ota_ac | extracted |
+| Phase margin at the stage's beta | 60 deg min | 81.27 deg | ff_cold | 81.27 to 89.05 deg | loop | extracted |
+| Loop crossover | reported | 91.22 MHz | ss_hot | 91.22 to 128.8 MHz | loop | extracted |
+| CMFB return ratio at 100 kHz in phi2 | 20 dB min | 39.64 dB | ff_hot | 39.64 to 50.45 dB | loop | extracted |
+| CMFB phase margin in phi2 | 45 deg min | 57.59 deg | ss_cold | 57.59 to 73.34 deg | loop | extracted |
+| Static gain error over +-0.76 V of output | +-0.7 % | -0.6203 % | ff_hot | -0.6203 to -0.2594 % | gain | extracted |
+| Static gain error, 8 mismatch samples at ff_hot | +-0.7 % | -0.6767 % | ff_hot sample 3 | -0.6767 to -0.5976 % | gain | extracted |
+| Offset after trim, 8 mismatch samples | 1.5 mV | 0.5612 mV | tt sample 2 | 0.0546 to 0.5612 mV | offset | extracted |
+| Offset before trim, 8 mismatch samples | reported | 3.468 mV | tt sample 4 | 0.5536 to 3.468 mV | offset | extracted |
+| Trim search, reset to done | 40 cycles | 34 cycles | tt sample 1 | 34 to 34 cycles | offset | extracted |
+| Trim range at the OTA input | reported | 25.04 mV | ff_hot | 16.61 to 25.04 mV | trim | extracted |
+| Trim step at the OTA input | 1 mV | 0.8122 mV | ff_hot | 0.5385 to 0.8122 mV | trim | extracted |
+| Reconstruction error, whole stage at 25 MS/s | 1 LSB | 0.5618 LSB | ff_hot | 0.1787 to 0.5618 LSB | function | extracted |
+| Supply power while converting | 1.6 mW | 1.264 mW | tt |  | function | extracted |
+| Power-up to bias and common modes in band | 1000 ns | 637.1 ns | ss_hot | 597.1 to 637.1 ns | startup | extracted |
+| Output at the phi2 edge (DR-2) | 5 mV | 3.715 mV | ss_cold | 1.123 to 3.715 mV | settle | extracted |
+| Transfer-function module against ngspice (fit) | 10 % | 0.6956 % | ff_hot | 0.1617 to 0.6956 % | pz | extracted |
+| Model gain error against the transistors | 0.15 pp | 0.0495 pp | ff_hot | 0.0041 to 0.0495 pp | model | extracted |
+| Model's own gain error | +-0.7 % | -0.5708 % | ff_hot | -0.5708 to -0.2526 % | model | extracted |
+| Model SFDR, 1.0 Vpp near Nyquist, 1024 samples (stretch) | 60 dB min | 50.02 dB | ss_cold | 50.02 to 61.28 dB | model | extracted |
+| Comparator offset, mean +-3 sigma of 16 samples | +-30 mV | -24.84 mV | tt, 3sigma of 16 samples | -24.84 to 24.3 mV | comparator_offset | none |
+| Switch R_on, 0.4 to 1.4 V | 500 ohm | 446.9 ohm | ss_cold | 136.8 to 446.9 ohm | switch | none |
+| Comparator decision at 10 mV | 1 ns | 0.7423 ns | ss_hot | 0.4219 to 0.7423 ns | comparator | none |
+| Calibration decision, phi2 fall to cmp | 1 ns | 1.177 ns | ss_cold | 0.6723 to 1.177 ns | subadc | none |
+| Trim logic bench failures | 0 | 0 failures | Icarus |  | logic | none (logic) |
+| Trim logic setup slack, slow and fast | 0 ns min | 0.417 ns | slow and fast Liberty |  | flow | none (logic) |
+| Trim logic hold slack, slow and fast | 0 ns min | 0.314 ns | slow and fast Liberty |  | flow | none (logic) |
+| Trim logic routing and antenna violations | 0 | 0 violations | slow and fast Liberty |  | flow | none (logic) |
 | Drawn OTA: DRC, LVS | clean, matched | | | | signoff/ota.toml | drawn |
-| Drawn OTA area | reported | 10230 um2 | | | signoff/ota.toml | drawn |
 
-The function bench resets the stage, runs the trim search through d_cosim with the stage's own comparator, and then converts eleven levels across full scale, near both thresholds and at zero, into a second MDAC and sub-ADC clocked by phi2e, with the corner's capacitor ratio error on the array. The offset rows take 8 fixed-seed mismatch samples at tt, and the second gain row 8 at ff_hot. The comparator offset row does not include the shift that the kickback into the threshold ladder adds in the sub-ADC.
+The function bench resets the stage, runs the trim search through d_cosim with the stage's own comparator, and then converts eleven levels across full scale, near both thresholds and at zero, into a second MDAC and sub-ADC clocked by phi2e, with the corner's capacitor ratio error on the array. The offset rows take 8 fixed-seed mismatch samples at tt, and the second gain row 8 at ff_hot. The comparator offset row does not include the shift that the kickback into the threshold ladder adds in the sub-ADC. The planted faults (the array one C_U short of the charge balance, the array generated for two units of C_U, and the trim logic's pointer left out of its reset) were each caught by their rows in the same run.
 
 Longer runs outside CI, each with its record: the C_U sweep (doc/cu_sweep.md), the settling budget (doc/settling.md), the block benches at six crossings of the ranges, all rows met (doc/crossings.md), the offset sweep of 64 samples at tt and 16 at ss_hot with the output common mode of each (doc/mismatch.md), and the near-Nyquist record of a coherent 12 MHz sine through the whole stage at tt, ss_hot and ff_hot (doc/nyquist.md).
 
-Still open, and listed in signoff/pending: the pz check of the transfer-function model, the stage model with its gain comparison and SFDR, the trim logic's own bench and flow, the datasheet, the 0.5 % gain-error aim, the OTA's unity-gain frequency against the plan, the closed-stage .pz, the aim for the output common mode under mismatch (missed by 0.4 mV at tt and 1.0 mV at ss_hot), and HD3 near Nyquist at ss_cold. `make test` prints that list before the sign-off runs, and the sign-off run prints the rows among them with their reasons.
+Still open, and listed in signoff/pending: the calibration decision's 1.0 ns at the slow corners, the OTA's unity-gain frequency against the plan, the 0.5 % gain-error aim, the closed-stage .pz, the aim for the output common mode under mismatch (missed by 0.4 mV at tt and 1.0 mV at ss_hot), HD3 near Nyquist at ss_cold (with the model's SFDR stretch figure there), the OTA's own zero pair, which one unit of C_U leaves in the right half plane, and the CI time. `make test` prints that list before the sign-off runs, and the sign-off run prints the rows among them with their reasons.
 
 ## Blocks
 
