@@ -45,7 +45,7 @@ The clocks are non-overlapping, with 100 ps edges, and the next stage samples on
 
 ## Performance
 
-The figures below come from one sign-off run, `.ci/run` (which calls `make test`) on a clean clone of commit c6541a1 with an empty HOME, 21 min 7 s of wall time on 8 cores. `make datasheet` printed the table from that run's own table (tools/datasheet_plots.py). Worst is the figure nearest its limit over the corners and samples (for a row without a limit, signoff's own pick), and Where names that corner. Corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 100 C), ss_cold (1.7 V, -20 C), ff_cold (1.9 V, -20 C) and ff_hot (1.7 V, 100 C), with resistor and capacitor corners and a capacitor ratio error of +-0.2 % at the slow and fast corners. The offset rows take 8 fixed-seed mismatch samples at tt, and the second gain-error row 8 at ff_hot.
+The figures below come from one sign-off run, `.ci/run` (which calls `make test`) on a clean clone of commit c6541a1 with an empty HOME, 21 min 7 s of wall time on 8 cores. tools/datasheet_plots.py, the last step of `make datasheet`, printed the table from that run's own table and drew the curves below from the same run. The noise and near-Nyquist runs at tt that `make datasheet` makes itself were made on commit 5c6f507, whose circuits and benches are those of c6541a1. Worst is the figure nearest its limit over the corners and samples (for a row without a limit, signoff's own pick), and Where names that corner. Corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 100 C), ss_cold (1.7 V, -20 C), ff_cold (1.9 V, -20 C) and ff_hot (1.7 V, 100 C), with resistor and capacitor corners and a capacitor ratio error of +-0.2 % at the slow and fast corners. The offset rows take 8 fixed-seed mismatch samples at tt, and the second gain-error row 8 at ff_hot.
 
 The OTA column says which OTA the bench held. "extracted" is the Magic extraction of layout/ota.tcl (capacitance, no wire resistance), which holds the input quad, cascodes, loads, tail, trim DAC and the C_U pair. The bias, CMFB, capacitor array, switches, sub-ADC and comparators are schematics with junction areas and estimated wire loads in every run, which is why the status reads "on the schematic" for every bench that holds one of them. The model, logic and flow figures are the stage model's, the trim logic's in Icarus and the routed logic's.
 
@@ -151,7 +151,7 @@ The planted fault fault_model_figure generates the capacitor array for two units
 
 ## Noise
 
-ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise is an estimate from .noise and was not simulated in a clocked run. The OTA's differential input noise from the noise bench (benches/noise.sp, `make datasheet` at tt) is 4.2 nV/rtHz at 10 MHz. Over the closed loop's noise bandwidth (pi/2 times the loop crossover, 109 MHz at tt, with beta of 0.340) it gives 81 uV rms at the stage input. kT/C of the sampling capacitors (Cs + Cf, 26 units a side) gives 119 uV rms differential. Together they are about 144 uV rms, against 1.8 mV rms of quantisation noise of the 8-bit converter (6.25 mV / sqrt 12). The switches' noise in phi2 and the reference noise are not in the estimate.
+ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise is an estimate from .noise and was not simulated in a clocked run. The OTA's differential input noise from the noise bench (benches/noise.sp, `make datasheet` at tt on commit 5c6f507) is 4.2 nV/rtHz at 10 MHz. Over the closed loop's noise bandwidth (pi/2 times the loop crossover, 109 MHz at tt, with beta of 0.340) it gives 81 uV rms at the stage input. kT/C of the sampling capacitors (Cs + Cf, 26 units a side) gives 119 uV rms differential. Together they are about 144 uV rms, against 1.8 mV rms of quantisation noise of the 8-bit converter (6.25 mV / sqrt 12). The switches' noise in phi2 and the reference noise are not in the estimate.
 
 ## Calibration
 
@@ -159,11 +159,11 @@ At power-up the trim logic holds the stage in calibration, with the OTA inputs a
 
 | Figure | Value | Bench |
 |---|---|---|
-| Trim range at the OTA input | 16.6 to 25.0 mV over the corners | trim |
-| Trim step at the OTA input, largest | 0.54 to 0.81 mV over the corners | trim |
+| Trim range at the OTA input | 16.6 to 25.0 mV over the corners | trim, run above |
+| Trim step at the OTA input, largest | 0.54 to 0.81 mV over the corners | trim, run above |
 | Offset before trim, 64 samples at tt | 8.39 mV worst, 1.89 mV mean | offset, commit 8a2f10d |
 | Offset after trim, 64 samples at tt | 0.72 mV worst, 0.26 mV mean | offset, commit 8a2f10d |
-| Cycles from reset to done | 34 | offset, logic |
+| Cycles from reset to done | 34 | offset and logic, run above |
 
 ## Open items
 
