@@ -190,7 +190,7 @@ The plan was reviewed before and during the first build (DR-1 to DR-9, then R2-1
    * - R7-4
      - CI's cost leaves little room on a smaller machine: 22 min 29 s of wall time and 162 min 40 s of CPU on 8 cores.
      - high
-     - CI_COST_FIX
+     - Not done yet. The wall and CPU time of each sign-off run are written beside the README's run, and ci_time stays pending until the 120 minutes of CPU are met.
      - the wall and CPU time beside the README's run.
    * - R7-5
      - The logic bench's residual bound took the comparator's offset with its sign, too tight on one side for a negative offset (held-out case: 2.026 mV, -23.5 mV, 0.77 ns late, code 18, residual -0.474 mV against 0.463 mV).

@@ -92,7 +92,8 @@ Each input reaches the bottom plates of its Cs and Cf through two transmission g
 - The MDAC's gating derives boost_on, boost_off and boost_empty from phi1. The gate's pull-down lets go a gate delay after the lift starts, and the capacitor's bottom plate stays grounded two gate delays longer while the gate takes its charge, because a gate or bottom plate left floating at that moment was kicked below ground (doc/failures/booster-turn-on-stress.md).
 - The gate only rises as fast as the capacitor's bottom plate follows the input, so a sampling gate whose bottom plate starts phi1 at the opposite extreme is never more than about 1.6 V above it. The settle bench reads the worst gate-to-source or gate-to-drain voltage of every device in the stage's two boosters and the next stage's two over full-scale samples of alternating sign, and the gate_stress row holds it to 1.95 V. The worst is at ff_cold, where the supply is 1.9 V and the clock edges' coupling adds about 40 mV. The settle deck runs with Gear integration at a tenth of the default reltol, because that figure is read from 20 to 50 ps edges.
 - The NMOS dummies that the plain gates needed are gone, because the boosted NMOS's channel charge hardly follows the input (doc/failures/booster-nmos-dummies.md).
-- The comparators now strobe 0.2 to 0.4 ns after the top plates open, through two long-channel inverters in the sub-ADC. They used to fire before it, and their kick into the input pins was sampled with the input, which cost up to 0.4 points of gain error and more with the boosted gates (doc/failures/comparator-kickback-in-sample.md).
+- The comparators strobe after the top plates open, through two long-channel inverters in the sub-ADC, so that their kick into the input pins is not sampled (doc/failures/comparator-kickback-in-sample.md). At ss_hot their clocks rise 0.87 ns after the phi1e fall at the stage's pin, 0.37 ns after the top plates open, in a probe of the gain deck recorded there. No project bench reads that delay (strobe_delay in signoff/pending). vinp and vinm must hold until the strobe.
+- The residue is reset when phi2 falls, 0.5 ns after phi2e, so a next stage must take its decision before that edge. A copy of this sub-ADC clocked by phi2e strobes too late for that at the slow corners.
 
 ## Common-mode loop
 
@@ -109,7 +110,7 @@ In the sign-off run above the return ratio at 100 kHz in phi2 is 39.6 to 50.4 dB
 
 - The stage model (model/stage_model.sv) is a real-number SystemVerilog model of the clocked stage: sampling with each side's level-dependent delay, the sub-ADC, the charge balance with the OTA's gain A(v) across the output span, settling by start, slew, linear constant and tail, and the offset with the trim DAC's range and step. The model bench takes every parameter from short block runs at the corner on the extracted OTA (capacitances from summing-node admittances, A(v) at 21 output levels, the input network, trim and settle decks), runs the model in Icarus, and compares its gain error with the gain deck run in the same command (doc/model.md).
 - The transfer-function module (model/ota_tf.py) solves Fig. 3 of "The Pole-zero Doublet: a Cascode Operational Amplifier with Cross Coupled Capacitor" with the input and cascode devices' channel charge added, and equation 5 as published beside it. The pz bench measures its inputs by admittance on the extracted OTA, runs .pz for poles and zeros under time-outs, and fits the .ac sweep to 100 GHz when .pz gives nothing usable, which so far is always (doc/pz.md). The module's in-stage crossover and margin follow the C_U sweep within 4.7 % and 0.8 degrees.
-- The trim logic (rtl/trim_sar.sv) captures cmp in a flop of its own and acts on it a cycle later, so the comparator's late decision reaches a flop with nothing before it. The logic bench (benches/logic_tb.sv) runs it against the stage model over the whole trim range, one step either side of every code boundary, beyond both ends, through resets in and after a search, with cmp arriving 1.45 ns after the phi2 fall, and with comparator offsets of either sign. A comparator offset moves the code that the search ends on, so the residual is checked within half a trim step of that offset referred to the OTA input. flow/run.py takes it through the stock OpenROAD flow on sky130hd and times the routed logic at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty with a 5 % derate and the stage's 40 ns clock. Its SDC places cmp by the sub-ADC bench's measured decision delay.
+- The trim logic (rtl/trim_sar.sv) starts its search when rst_n is released, which must wait after power-up until the bias and the output common mode are in band (start-up row), and ends it 34 cycles later. It captures cmp in a flop of its own and acts on it a cycle later, so the comparator's late decision reaches a flop with nothing before it. The logic bench (benches/logic_tb.sv) runs it against the stage model over the whole trim range, one step either side of every code boundary, beyond both ends, through resets in and after a search, with cmp arriving 1.45 ns after the phi2 fall, and with comparator offsets of either sign. A comparator offset moves the code that the search ends on, so the residual is checked within half a trim step of that offset referred to the OTA input. flow/run.py takes it through the stock OpenROAD flow on sky130hd and times the routed logic at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty with a 5 % derate and the stage's 40 ns clock. Its SDC places cmp by the sub-ADC bench's measured decision delay.
 
 ## Layout
 

@@ -7,17 +7,27 @@ ronresidue is a self-calibrating 1.5-bit residue stage (MDAC) on SKY130, the fir
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.7 to 1.9 V |
-| vinp, vinm | analog in | differential input, common mode 0.9 V, full scale +-0.8 V differential |
-| voutp, voutm | analog out | differential residue in phi2, held at vcm in phi1; drives the next stage's array |
+| vinp, vinm | analog in | differential input, common mode 0.9 V, full scale +-0.8 V differential; must hold until the comparators have strobed, after the top plates open |
+| voutp, voutm | analog out | differential residue in phi2, reset to vcm when phi2 falls and held there in phi1; drives the next stage's array |
 | vrefp, vrefn | analog in | references, 1.3 V and 0.5 V (Vref = 0.8 V differential) |
 | vcm | analog in | output common mode, 0.9 V |
 | iref | analog in | 20 uA bias current into the bias generator |
 | phi1, phi1b | clock in | sampling phase and its complement |
-| phi1e, phi1eb | clock in | early sampling phase: top plates open and comparators strobe at its fall |
+| phi1e, phi1eb | clock in | early sampling phase: the top plates open after its fall, and the comparators strobe after the top plates |
 | phi2, phi2b | clock in | amplifying phase and its complement |
 | cal, hold, round, trim0..trim4 | logic in | from the trim logic: calibration mode, output reset in calibration, half-LSB rounding unit, trim code |
 | dhi, dlo | logic out | sub-ADC decision (d = +1 when dhi, -1 when dlo) |
 | cmp | logic out | low comparator's output, read by the trim logic in calibration |
+
+The trim logic (rtl/trim_sar.sv) has these pins:
+
+| Pin | Direction | Description |
+|---|---|---|
+| clk | in | phi1 of the stage |
+| rst_n | in | reset, active low; held low after power-up until the bias and the output common mode are in band (see Calibration) and released 5 to 20 ns after a phi1 rise |
+| cmp | in | the stage's cmp |
+| trim[4:0], cal, hold, round | out | to the stage's pins of the same names |
+| done | out | high once the search has ended |
 
 ## Operating conditions
 
@@ -31,17 +41,23 @@ ronresidue is a self-calibrating 1.5-bit residue stage (MDAC) on SKY130, the fir
 | vcm | | 0.9 | | V |
 | Load on each output in phi2 | | next stage's array and sub-ADC | | |
 
-The clocks are non-overlapping, with 100 ps edges, and the next stage samples on phi2e, which falls 0.5 ns before phi2.
+The clocks are non-overlapping, with 100 ps edges. phi1e falls 0.5 ns before phi1, and the next stage samples on phi2e, which falls 0.5 ns before phi2.
 
 | Edge | Time in the 40 ns period |
 |---|---|
 | phi1 rises | 0.5 ns |
-| phi1e falls, top plates open, comparators strobe | 18.5 ns |
+| phi1e falls | 18.5 ns |
+| top plates open, the stage samples | 0.3 to 0.5 ns after the phi1e fall |
+| comparators strobe, vinp and vinm may change after it | 0.87 ns after the phi1e fall at ss_hot |
 | phi1 falls, bottom plates open | 19.0 ns |
 | phi2 rises, output reset opens | 20.5 ns |
 | residue settled to 0.2 % | 36.5 ns at the latest |
 | phi2e falls, next stage samples | 38.5 ns |
 | phi2 falls, output reset closes | 39.0 ns |
+
+The comparators sample vinp and vinm themselves when they strobe, so the input must hold past the phi1 fall at the slow corners. The strobe follows the top plates so that the comparators' kick into the input pins is not sampled. The top-plate and strobe instants come from a probe of the gain deck with the clocks saved (doc/failures/comparator-kickback-in-sample.md), made at ss_hot for the strobe. No project bench reads them, and they stay on the pending list (strobe_delay).
+
+The residue collapses to vcm when phi2 falls, 0.5 ns after phi2e, so a next stage must take its decision before that edge. A copy of this sub-ADC clocked by phi2e does not do so at the slow corners, where it strobes 0.87 ns after phi2e.
 
 ## Performance
 
@@ -155,7 +171,9 @@ ngspice has no periodic noise analysis, and its devices are silent in transient,
 
 ## Calibration
 
-At power-up the trim logic holds the stage in calibration, with the OTA inputs at VCMI and the feedback switches open. Each of five trials releases the output reset for four cycles, so the OTA integrates its own offset open loop, and the low comparator reads the sign at the phi2 fall. The trim code is kept or cleared from the most significant bit down, and a half-LSB unit is on during the trials and off at done, so the search rounds. The search ends 34 cycles after reset with done.
+After power-up rst_n must stay low until the bias and the output common mode are in band, which is the start-up row: STARTUP_FIGURE ns from the start of a 100 ns supply ramp at ss_hot, the slowest corner, against 1000 ns. Release rst_n no earlier than 1 us after the supply starts to rise, and 5 to 20 ns after a phi1 rise, as the trim logic's timing constraints assume. The search's first trial, the most significant bit, begins at the release, and a bit kept while the bias or the common-mode loop is still moving is not undone by the later trials.
+
+While the search runs the trim logic holds the stage in calibration, with the OTA inputs at VCMI and the feedback switches open. Each of five trials releases the output reset for four cycles, so the OTA integrates its own offset open loop, and the low comparator reads the sign at the phi2 fall. The trim code is kept or cleared from the most significant bit down, and a half-LSB unit is on during the trials and off at done, so the search rounds. done rises 34 cycles after rst_n is released.
 
 | Figure | Value | Bench |
 |---|---|---|

@@ -4,7 +4,7 @@
 
 `make offset64` runs the offset bench with 64 fixed-seed mismatch samples, with the OTA extracted. Each sample resets the stage, runs the trim search through d_cosim and reads the residue at zero input before and after the trim. The post script also prints the output common mode and the summing nodes against VCMI at the last conversion after the trim (vocm_v, vicm_offset_mv).
 
-The record below is on commit 35ed820, which holds the boosted sampling gates, the comparators' strobe after the top plates and the offset deck on KLU: `signoff sim signoff/ronresidue.toml offset --corner tt --samples 64 -j 5 --out build/offset64_tt`, then the same at ss_hot with 16 samples (`--out build/offset16_ss_hot`). The two took 50 minutes of wall time and 233 minutes of CPU beside other runs.
+The record below is on commit 35ed820, which holds the boosted sampling gates, the comparators' strobe after the top plates and the offset deck on KLU: `signoff sim signoff/ronresidue.toml offset --corner tt --samples 64 -j 5 --out build/offset64_tt`, then the same at ss_hot with 16 samples (`--out build/offset16_ss_hot`). The two took 50 minutes of wall time and 233 minutes of CPU beside other runs. Commit 35ed820 did not land: the offset deck that ships does not select KLU, and the sweep has not been repeated on it.
 
 | Figure | Limit or aim | tt, 64 samples | ss_hot, 16 samples |
 |---|---|---|---|
