@@ -50,12 +50,12 @@ The switch bench (benches/switch.sp) runs the booster and the two sampling gates
 | Corner | Plain 2/10 um | Plain 4/28 um | Boosted, 4/28 um | Boosted, largest R_on |
 |---|---|---|---|---|
 | tt | 410 ohm | 141 ohm | 15 ohm | 218 ohm |
-| ss_hot | 970 ohm | 277 ohm | 30 ohm | 307 ohm |
-| ss_cold | 2665 ohm | 861 ohm | 27 ohm | 221 ohm |
+| ss_hot | 970 ohm | 277 ohm | 30 ohm | 308 ohm |
+| ss_cold | 2665 ohm | 861 ohm | 28 ohm | 221 ohm |
 | ff_cold | 99 ohm | 37 ohm | 11 ohm | 162 ohm |
-| ff_hot | 292 ohm | 96 ohm | 22 ohm | 227 ohm |
+| ff_hot | 292 ohm | 96 ohm | 22 ohm | 229 ohm |
 
-The boosted figures are the sign-off run's of the README. The boosted NMOS's R_on rises with the input through its body effect and the PMOS's falls, so the two nearly cancel in the sum.
+The boosted figures are the README's sign-off run's (commit ad64e13). The boosted NMOS's R_on rises with the input through its body effect and the PMOS's falls, so the two nearly cancel in the sum.
 
 The booster's gate rises only as fast as its capacitor's bottom plate follows the input, so a sampling gate whose bottom plate starts phi1 at the opposite extreme (a Cs plate at VREFN after d = -1, a Cf plate at the last residue) never sees more than 1.56 V. The settle bench reads the worst gate-to-source or gate-to-drain voltage of every device in the stage's two boosters and the next stage's two, over full-scale samples of alternating sign, and the gate_stress row holds it to 1.95 V. How the booster's control edges were ordered to stay inside it at ff_cold is in doc/failures/booster-turn-on-stress.md. The NMOS dummies that the plain gates needed are gone (doc/failures/booster-nmos-dummies.md).
 
