@@ -59,7 +59,7 @@ The OTA column says which OTA the bench held. "extracted" is the Magic extractio
 
 The function bench resets the stage, runs the trim search through d_cosim with the stage's own comparator, and then converts eleven levels across full scale, near both thresholds and at zero, into a second MDAC and sub-ADC clocked by phi2e as its load, with the corner's capacitor ratio error on the array. The load's own decisions are not read. The offset rows take 8 fixed-seed mismatch samples at tt, and the second gain row 16 at ff_hot. The comparator offset row does not include the shift that the kickback into the threshold ladder adds in the sub-ADC. The planted faults (the array one C_U short of the charge balance, the array generated for two units of C_U, and the trim logic's pointer left out of its reset) were each caught by their rows in the same run.
 
-Longer runs outside CI, each with its record and the commit that it ran on: the C_U sweep (doc/cu_sweep.md), the settling budget (doc/settling.md), the block benches at six crossings of the ranges (doc/crossings.md), the offset sweep of 64 samples at tt and 16 at ss_hot with the output common mode of each (doc/mismatch.md), and the near-Nyquist record of a coherent 12 MHz sine through the whole stage at the five corners (doc/nyquist.md). The crossings and near-Nyquist records were run on commit 1d7067d, whose circuits and benches are those that ship. The others ran on earlier trees (the mismatch record on a commit that did not land) and have not been repeated on the shipped one.
+Longer runs outside CI, each with its record and the commit that it ran on: the C_U sweep (doc/cu_sweep.md), the settling budget (doc/settling.md), the block benches at six crossings of the ranges (doc/crossings.md), the offset sweep of 64 samples at tt and 16 at ss_hot with the output common mode of each (doc/mismatch.md), and the near-Nyquist record of a coherent 12 MHz sine through the whole stage at the five corners (doc/nyquist.md). The near-Nyquist record and the crossings of the switch, sub-ADC, settle, gain and start-up benches were run on commit 1d7067d, whose circuits and benches are those that ship. The other crossings and records ran on earlier trees (the mismatch record on a commit that did not land) and have not been repeated on the shipped one.
 
 Still open, and listed in signoff/pending: the calibration decision's 1.0 ns at the slow corners, the OTA's unity-gain frequency against the plan, the closed-stage .pz, the aim for the output common mode under mismatch over 64 samples on the shipped circuit, the model's SFDR stretch figure (59.57 dB at ff_cold, on spurs that are not the third harmonic), the OTA's own zero pair, which one unit of C_U leaves in the right half plane, the comparators' strobe instant, which no bench reads, and the CI time. `make test` prints that list before the sign-off runs, and the sign-off run prints the rows among them with their reasons.
 
@@ -94,8 +94,8 @@ Each input reaches the bottom plates of its Cs and Cf through two transmission g
 - The MDAC's gating derives boost_on, boost_off and boost_empty from phi1. The gate's pull-down lets go a gate delay after the lift starts, and the capacitor's bottom plate stays grounded two gate delays longer while the gate takes its charge, because a gate or bottom plate left floating at that moment was kicked below ground (doc/failures/booster-turn-on-stress.md).
 - The gate only rises as fast as the capacitor's bottom plate follows the input, so a sampling gate whose bottom plate starts phi1 at the opposite extreme is not driven far above it. The settle bench reads the worst gate-to-source or gate-to-drain voltage of every device in the stage's two boosters and the next stage's two over full-scale samples of alternating sign, and the gate_stress row holds it to 1.95 V. In the run above the worst is 1.943 V at ff_cold, where the supply is 1.9 V and the clock edges' coupling adds to it. The settle deck runs with Gear integration at a tenth of the default reltol, because that figure is read from 20 to 50 ps edges.
 - The sampling gates carry no NMOS dummies, because the boosted NMOS's channel charge hardly follows the input (doc/failures/booster-nmos-dummies.md).
-- The comparators strobe after the top plates open, through two long-channel inverters in the sub-ADC, so that their kick into the input pins is not sampled (doc/failures/comparator-kickback-in-sample.md). At ss_hot their clocks rise 0.87 ns after the phi1e fall at the stage's pin, 0.37 ns after the top plates open, in a probe of the gain deck recorded there. No project bench reads that delay (strobe_delay in signoff/pending). vinp and vinm must hold until the strobe.
-- The residue is reset when phi2 falls, 0.5 ns after phi2e, so a next stage must take its decision before that edge. A copy of this sub-ADC clocked by phi2e strobes too late for that at the slow corners.
+- The comparators strobe after the top plates open, through two long-channel inverters in the sub-ADC, so that their kick into the input pins is not sampled (doc/failures/comparator-kickback-in-sample.md). In a probe of the gain deck recorded there, at ss_hot the top plates open 0.50 ns after the phi1e fall at the stage's pin and the comparators' clocks rise 0.37 ns later, 0.87 ns after the fall. No project bench reads that delay (strobe_delay in signoff/pending). vinp and vinm must hold until the strobe.
+- The residue is reset when phi2 falls, 0.5 ns after phi2e, so a next stage must take its decision before that edge. A copy of this sub-ADC clocked by phi2e strobes too late for that at ss_hot (0.87 ns after phi2e). The other slow corners have no strobe figure and must be taken as no earlier.
 
 ## Common-mode loop
 

@@ -48,7 +48,7 @@ The clocks are non-overlapping, with 100 ps edges. phi1e falls 0.5 ns before phi
 | phi1 rises | 0.5 ns |
 | phi1e falls | 18.5 ns |
 | top plates open, the stage samples | 0.3 to 0.5 ns after the phi1e fall |
-| comparators strobe, vinp and vinm may change after it | 0.87 ns after the phi1e fall at ss_hot |
+| comparators strobe, vinp and vinm may change after it | 0.87 ns after the phi1e fall at ss_hot (0.37 ns after the top plates) |
 | phi1 falls, bottom plates open | 19.0 ns |
 | phi2 rises, output reset opens | 20.5 ns |
 | residue settled to 0.2 % | 36.5 ns at the latest |
@@ -57,7 +57,7 @@ The clocks are non-overlapping, with 100 ps edges. phi1e falls 0.5 ns before phi
 
 The comparators sample vinp and vinm themselves when they strobe, so at ss_hot the input must hold past the phi1 fall. The strobe follows the top plates so that the comparators' kick into the input pins is not sampled. The top-plate and strobe instants come from a probe of the gain deck with the clocks saved (doc/failures/comparator-kickback-in-sample.md), made at ss_hot for the strobe. No project bench reads them, and they stay on the pending list (strobe_delay).
 
-The residue collapses to vcm when phi2 falls, 0.5 ns after phi2e, so a next stage must take its decision before that edge. A copy of this sub-ADC clocked by phi2e does not do so at the slow corners, where it strobes 0.87 ns after phi2e.
+The residue collapses to vcm when phi2 falls, 0.5 ns after phi2e, so a next stage must take its decision before that edge. A copy of this sub-ADC clocked by phi2e does not do so at ss_hot, where it strobes 0.87 ns after phi2e. The other slow corners have no strobe figure and must be taken as no earlier.
 
 ## Performance
 
@@ -111,7 +111,7 @@ The drawn OTA's own configuration (signoff/ota.toml) passed in the same run: DRC
 Two rows are not met, and both stay on the pending list with their records:
 
 - cmp_delay, a project row: the calibration decision reaches cmp 1.18 ns after the phi2 fall at ss_cold and 1.14 ns at ss_hot against 1.0 ns. The trim logic captures cmp in a flop with nothing before it, and the routed logic meets setup with that delay (flow rows above).
-- sfdr, the specification's stretch row: the model's SFDR at 1.0 Vpp near Nyquist is 59.57 dB at ff_cold and 59.60 dB at ff_hot, on spurs that are not the third harmonic (HD3 is -68.9 to -81.4 dBc in the same records).
+- sfdr, the specification's stretch row: the model's SFDR at 1.0 Vpp near Nyquist is 59.57 dB at ff_cold and 59.60 dB at ff_hot, on spurs other than the third harmonic (bins 357 to 441, with HD3 at -68.9 to -81.4 dBc in the same records).
 
 ## Curves
 
@@ -157,11 +157,11 @@ The model's gain error is computed at nominal capacitor ratios, as the gain benc
 | ff_cold | -0.213 % | -0.183 % | -0.030 pp | 0.3276 |
 | ff_hot | -0.379 % | -0.370 % | -0.009 pp | 0.3278 |
 
-The planted fault fault_model_figure generates the capacitor array for two units of C_U against the one drawn. In the faults check of the run above the model read -6.84 to -6.98 % of gain error and the transistors -6.83 to -6.97 %, so the model's own row (model_gain, 0.7 %) failed at every corner while the difference row stayed met.
+The planted fault fault_model_figure generates the capacitor array for two units of C_U against the one drawn. In the faults check of the run above the model read -6.84 to -6.98 % of gain error and the transistors -6.83 to -6.97 %, so the model's own row (model_gain, 0.7 %) failed at every corner. The faults check judges that row alone, and the model bench's logs under the fault give a difference of at most 0.041 pp.
 
 ## Noise
 
-ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise is an estimate from .noise and was not simulated in a clocked run. The OTA's differential input noise from the noise bench (benches/noise.sp, `make datasheet` at tt on commit 5c6f507, whose OTA, bias and CMFB netlists are those that ship) is 4.2 nV/rtHz at 10 MHz. Over the closed loop's noise bandwidth (pi/2 times the loop crossover, 108 MHz at tt in the run above, with beta of 0.340) it gives 81 uV rms at the stage input. kT/C of the sampling capacitors (Cs + Cf, 26 units a side) gives 119 uV rms differential. Together they are about 144 uV rms, against 1.8 mV rms of quantisation noise of the 8-bit converter (6.25 mV / sqrt 12). The switches' noise in phi2 and the reference noise are not in the estimate.
+ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise is an estimate from .noise and was not simulated in a clocked run. The OTA's differential input noise from the noise bench (benches/noise.sp, `signoff sim tools/datasheet.toml noise --corner tt` on commit 265149b, whose circuits are those of the run above) is 4.22 nV/rtHz at 10 MHz, and tools/datasheet_plots.py's noise_estimate prints the figures below from that run and the run above. Over the closed loop's noise bandwidth (pi/2 times the loop crossover, 108 MHz at tt in the run above, with beta of 0.340) it gives 81.0 uV rms at the stage input. kT/C of the sampling capacitors (Cs + Cf, 26 units a side) gives 119.3 uV rms differential. Together they are 144.2 uV rms, against 1.8 mV rms of quantisation noise of the 8-bit converter (6.25 mV / sqrt 12). The switches' noise in phi2 and the reference noise are not in the estimate.
 
 ## Calibration
 
@@ -196,7 +196,7 @@ Every item below is on the project's pending list (signoff/pending), with its re
 - The OTA's unity-gain frequency with 700 fF a side is 463 MHz at ss_hot against the plan's 700 MHz. The settling row is met with it.
 - An ngspice .pz of the closed stage did not finish, so the settling budget is fitted from the settle waveform (doc/settling.md).
 - The output common mode stays within 8.0 mV of VCM over the run's 8 offset samples, inside the 15 mV aim, but the 64-sample record (doc/mismatch.md) was not made on the shipped tree.
-- The model's SFDR stretch figure is 59.57 dB at ff_cold and 59.60 dB at ff_hot against 60 dB, on spurs that are not the third harmonic. The model's 7-bit back end and the corners' +-0.2 % capacitor ratio error set them (doc/model.md).
+- The model's SFDR stretch figure is 59.57 dB at ff_cold and 59.60 dB at ff_hot against 60 dB, on spurs other than the third harmonic. No run has yet separated the back end's quantisation from the stage in them.
 - With one unit of C_U the OTA's own zero pair lies in the right half plane (3.13 +- 1.68j GHz at tt), because the input device's channel charge adds about 60 fF to its gate-drain coupling. Its real part is 23 to 32 times the loop crossover, and the loop bench's margin is measured with it (doc/cu_sweep.md).
 - No bench reads when the comparators strobe. The 0.87 ns from the phi1e fall at ss_hot in the timing table is a probe of the gain deck (doc/failures/comparator-kickback-in-sample.md), and no other corner has a figure.
 - The sign-off run took 64 min 1 s of wall time and 469 min 19 s of CPU on 8 cores, against the project's aims of 20 minutes and 120 minutes.
