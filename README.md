@@ -17,7 +17,7 @@ vinm ---+        ^ dhi dlo     ^ cal hold               ^ bias        ^ trim[4:0
 
 ## Results
 
-The datasheet (doc/datasheet.md) gives the stage's pins, operating conditions, every figure with its limit and its main curves. All figures below come from one sign-off run, `make test` called by `.ci/run` on a clean clone of commit ad64e13 with an empty HOME: 64 min 1 s of wall time and 469 min 19 s of CPU (user plus system) on 8 cores, over the project's aims of 20 minutes of wall time and 120 minutes of CPU (ci_time in signoff/pending). That commit holds the circuits, benches and logic that ship, and the commit after it writes the run's figures into the documents. Corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 100 C), ss_cold (1.7 V, -20 C), ff_cold (1.9 V, -20 C) and ff_hot (1.7 V, 100 C), with resistor and capacitor corners as the locked limits give them.
+The datasheet (doc/datasheet.md) gives the stage's pins, operating conditions, every figure with its limit and its main curves. All figures below come from one sign-off run, `make test` called by `.ci/run` on a clean clone of commit ad64e13 with an empty HOME: 64 min 1 s of wall time and 469 min 19 s of CPU (user plus system) on 8 cores, over the project's aims of 20 minutes of wall time and 120 minutes of CPU (ci_time in signoff/pending). That commit holds the circuits, benches and logic that ship, and the commits after it change only documents. The same command on a clean clone of e42ce35, the last of those, gave the same table for both configurations in 67 min 54 s of wall time and 505 min 6 s of CPU. Corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 100 C), ss_cold (1.7 V, -20 C), ff_cold (1.9 V, -20 C) and ff_hot (1.7 V, 100 C), with resistor and capacitor corners as the locked limits give them.
 
 The OTA column says which OTA the bench held. "extracted" is the Magic extraction of layout/ota.tcl (capacitance, no wire resistance), which holds the input quad, cascodes, loads, tail, trim DAC and the C_U pair. The bias, CMFB, capacitor array, switches, boosters, sub-ADC and comparators are schematics with junction areas and estimated wire loads in every run, which is why signoff prints "on the schematic" for the stage's rows. The model rows are the stage model's, the logic rows the trim logic's in Icarus and the flow rows its routed layout's.
 
